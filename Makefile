@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: netlists rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/netlist/core.spice
 
 rtl: $(BUILD)/rtl/kerquad_sar.vvp
 
@@ -28,6 +28,10 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
+
+# core with its four children, the schematic that the drawn core is matched against
+$(BUILD)/netlist/core.spice: $(BUILD)/netlist/ota.spice $(BUILD)/netlist/cmfb.spice $(BUILD)/netlist/quad_in.spice $(BUILD)/netlist/quad_out.spice spice/core.spice
+	cat $^ > $@
 
 # datasheet plots, from a signoff sim of the static and cal benches at tt
 plots: all
