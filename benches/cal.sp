@@ -1,20 +1,17 @@
-kerquad whole circuit: calibration at enable with the bias already started
+kerquad whole circuit: calibration at enable with the bias already started, then a 9 by 9 grid
 .include ../spice/core.spice
 .include ../spice/kerquad.spice
 .param vz=0.5 t_bias=600n t_en=15u t_clock=14u
 .include macro.spice
 
-* INPUTS AT COMMON MODE
-vxp xp_source 0 0.8
-vxm xm_source 0 0.8
-vyp yp_source 0 0.8
-vym ym_source 0 0.8
+* INPUTS AT COMMON MODE, THEN THE GRID AT THE CODE THE SAR KEPT
+.include cal_grid.spice
 
 .control
 * The SAR's events need no tighter truncation than the analog nodes.
 option xtrtol=3
-save v(outp) v(outm) v(ready) v(en) v(xdut.strobe_l) v(vdda) v(vddd) i(vvdda) i(vvddd)
-+ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 28.6u uic
+save v(outp) v(outm) v(ready) v(en) v(xdut.strobe_l) v(xdut.decision_l) v(vdda) v(vddd) i(vvdda) i(vvddd)
++ v(xp_source) v(xm_source) v(yp_source) v(ym_source) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 20n 77.6u uic
 write cal.raw
 .endc

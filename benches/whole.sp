@@ -15,9 +15,9 @@ vyp yp_source 0 pwl(0 0.8 27.000u 0.8000 27.010u 0.6750 28.800u 0.6750 28.810u 0
 vym ym_source 0 pwl(0 0.8 27.000u 0.8000 27.010u 0.9250 28.800u 0.9250 28.810u 0.8000 30.600u 0.8000 30.610u 0.6750)
 
 .control
-* Every node on a 20 ns grid, for the device stress scan. The SAR's events need no
+* Every node at every time point, for the device stress scan. The SAR's events need no
 * tighter truncation than the analog nodes.
-option interp xtrtol=3
+option xtrtol=3
 save allv
 tran 20n 32.4u uic
 write whole.raw

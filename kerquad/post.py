@@ -55,15 +55,12 @@ def whole(args):
     show_fit("prod_err_pct", xs, ys, outs)
     show("ready_us", ready * 1e6)
 
-    # device stress, sampled 20 ns before each clock edge once the supplies are up
+    # DEVICE STRESS AT EVERY NATIVE TIME POINT
     found = stress.devices(*stress.read_netlist(folder() / "run.sp", folder() / "cells.spice"))
-    step = np.rint(time / 20e-9)
-    rows = np.nonzero((time > 2e-6) & (np.abs(time - step * 20e-9) < 1e-12) & (np.mod(step + 1, 5) == 0))[0]
-    if rows.size < 100:
-        raise stress.StressError(f"only {rows.size} sample times for the stress scan")
-    for key, (volts, device) in stress.largest(traces, found, rows).items():
+    worst = stress.largest(traces, found, np.arange(time.size))
+    for key, (volts, device) in worst.items():
         show(f"max_{key}_v", volts)
-        print(f"largest |{key}| {volts:.3f} V on {device}")
+    print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
 
 
 def code_at(traces, time, at):
@@ -71,15 +68,31 @@ def code_at(traces, time, at):
     return sum(int(bit) << n for n, bit in enumerate(bits))
 
 
+def searches(traces, time, strobes, logic_high):
+    """(first code, second code, trial codes) decoded from the strobes of both searches.
+
+    Each search keeps its last trial bit while the output reads below the threshold: the
+    decision is inverted in the second search, whose comparator inputs are exchanged."""
+    if len(strobes) != 12:
+        raise waves.WaveError(f"{len(strobes)} strobes, not the 12 of two 6-bit searches")
+    trials = [code_at(traces, time, at + 50e-9) for at in strobes]
+    decisions = [np.interp(at + 80e-9, time, traces["v(xdut.decision_l)"]) > 0.5 * logic_high for at in strobes]
+    first = trials[5] - int(decisions[5])
+    second = trials[11] - int(not decisions[11])
+    return first, second, trials
+
+
 def cal(args):
     traces = raw.read(folder() / "cal.raw", ["time", "v(outp)", "v(outm)", "v(ready)", "v(en)", "v(xdut.strobe_l)",
-                                            "v(vdda)", "v(vddd)", "i(vvdda)", "i(vvddd)"])
+                                            "v(xdut.decision_l)", "v(vdda)", "v(vddd)", "i(vvdda)", "i(vvddd)",
+                                            "v(xp_source)", "v(xm_source)", "v(yp_source)", "v(ym_source)"])
     time = traces["time"]
+    logic_high = traces["v(vddd)"].max()
     enable = waves.rising(time, traces["v(en)"], 0.5 * traces["v(en)"].max())
     ready = waves.rising(time, traces["v(ready)"], 0.5 * traces["v(ready)"].max())
-    strobe = waves.rising(time, traces["v(xdut.strobe_l)"], 0.5 * traces["v(vddd)"].max())
+    strobes = waves.risings(time, traces["v(xdut.strobe_l)"], 0.5 * logic_high)
     out = differential(traces, "v(outp)", "v(outm)")
-    raw_offset = waves.mean(time, out, strobe - 300e-9, strobe - 20e-9)
+    raw_offset = waves.mean(time, out, strobes[0] - 300e-9, strobes[0] - 20e-9)
     calibrated = waves.mean(time, out, ready + 0.5e-6, ready + 1e-6)
     power = -(traces["v(vdda)"] * traces["i(vvdda)"] + traces["v(vddd)"] * traces["i(vvddd)"])
     show("t_cal_us", (ready - enable) * 1e6)
@@ -87,7 +100,39 @@ def cal(args):
     show("offset_cal_mv", abs(calibrated) * 1e3)
     show("offset_cal_signed_mv", calibrated * 1e3)
     show("power_mw", waves.mean(time, power, ready + 0.5e-6, ready + 1e-6) * 1e3)
-    show("trim_code", code_at(traces, time, ready + 0.5e-6))
+    applied = code_at(traces, time, ready + 0.5e-6)
+    show("trim_code", applied)
+
+    # BOTH SEARCHES
+    first, second, trials = searches(traces, time, strobes, logic_high)
+    show("search_first_code", first)
+    show("search_second_code", second)
+    show("search_rule_code", min((first + second + 2) // 2, 63))
+    show("search_headroom_codes", min(first, second, 63 - first, 63 - second))
+    for n, (at, trial) in enumerate(zip(strobes, trials)):
+        show(f"trial{n + 1}_code", trial)
+        show(f"trial{n + 1}_out_mv", waves.mean(time, out, at - 120e-9, at - 20e-9) * 1e3)
+    if ready + 1e-6 > args.grid_start:
+        raise waves.WaveError(f"ready rose at {ready * 1e6:.2f} us, too late for the grid at {args.grid_start * 1e6:.2f} us")
+
+    # GRID AT THE KEPT CODE
+    x_in = differential(traces, "v(xp_source)", "v(xm_source)")
+    y_in = differential(traces, "v(yp_source)", "v(ym_source)")
+    xs, ys, outs, drift = [], [], [], []
+    for n in range(args.points * args.points):
+        stop = args.grid_start + (n + 1) * args.dwell
+        xs.append(waves.mean(time, x_in, stop - args.window, stop))
+        ys.append(waves.mean(time, y_in, stop - args.window, stop))
+        outs.append(waves.mean(time, out, stop - args.window, stop))
+        drift.append(outs[-1] - waves.mean(time, out, stop - 2 * args.window, stop - args.window))
+    xs, ys, outs = np.array(xs), np.array(ys), np.array(outs)
+    show_fit("grid_err_pct", xs, ys, outs)
+    show("grid_settle_pct", 100 * np.max(np.abs(drift)) / product.FULL_SCALE)
+    for label, sign in (("pos", 1), ("neg", -1)):
+        at = np.nonzero((np.abs(xs) < 1e-3) & (np.abs(ys - sign * product.FULL_SCALE) < 1e-3))[0]
+        if at.size != 1:
+            raise product.FitError(f"the grid has {at.size} points at x = 0, y = {sign * product.FULL_SCALE:+g} V")
+        show(f"grid_x0_y{label}_mv", outs[at[0]] * 1e3)
 
 
 # SIGNAL PATH
@@ -162,7 +207,11 @@ def main(argv=None):
     grid.add_argument("--step", type=float, required=True)
     grid.add_argument("--points", type=int, default=3)
     grid.add_argument("--window", type=float, default=300e-9)
-    commands.add_parser("cal")
+    calibration = commands.add_parser("cal")
+    calibration.add_argument("--grid-start", type=float, default=29e-6)
+    calibration.add_argument("--dwell", type=float, default=0.6e-6)
+    calibration.add_argument("--points", type=int, default=9)
+    calibration.add_argument("--window", type=float, default=100e-9)
     commands.add_parser("static").add_argument("--points", type=int, default=9)
     commands.add_parser("bw")
     commands.add_parser("stb")

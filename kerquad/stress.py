@@ -63,21 +63,29 @@ def devices(subcircuits, top):
     return found
 
 
+PAIRS = (("vgs", 1, 2), ("vds", 0, 2), ("vgd", 1, 0), ("vgb", 1, 3), ("vdb", 0, 3), ("vsb", 2, 3))
+
+
 def largest(traces, found, rows):
-    """{'vgs'|'vds'|'vgd': (volts, device)} over the given rows of the raw file."""
+    """{pair: (volts, device)} over the given rows of the raw file, for every terminal pair.
+
+    The pairs are vgs, vds, vgd, vgb, vdb and vsb, and 'any' holds the largest of them all."""
     def voltage(node):
         if node == "0":
-            return 0.0
+            return np.zeros(len(rows))
         key = f"v({node})"
         if key not in traces:
             raise StressError(f"no trace of node {node}")
-        return traces[key][rows]
+        return np.asarray(traces[key])[rows]
 
-    worst = {"vgs": (0.0, ""), "vds": (0.0, ""), "vgd": (0.0, "")}
-    for name, (drain, gate, source, _) in found:
-        d, g, s = voltage(drain), voltage(gate), voltage(source)
-        for key, value in (("vgs", g - s), ("vds", d - s), ("vgd", g - d)):
-            peak = float(np.max(np.abs(value)))
+    worst = {key: (0.0, "") for key, _, _ in PAIRS}
+    worst["any"] = (0.0, "")
+    for name, nodes in found:
+        volts = [voltage(node) for node in nodes]
+        for key, first, second in PAIRS:
+            peak = float(np.max(np.abs(volts[first] - volts[second])))
             if peak > worst[key][0]:
                 worst[key] = (peak, name)
+            if peak > worst["any"][0]:
+                worst["any"] = (peak, f"{name} {key}")
     return worst

@@ -9,14 +9,19 @@ class WaveError(ValueError):
 
 def rising(time, signal, level):
     """First time the signal rises through level, interpolated."""
+    found = risings(time, signal, level)
+    if not found:
+        raise WaveError(f"the signal never rises through {level:g}")
+    return found[0]
+
+
+def risings(time, signal, level):
+    """Every time the signal rises through level, interpolated."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     if time.size < 2 or time.shape != signal.shape:
         raise WaveError("need a waveform of two points or more")
     up = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
-    if up.size == 0:
-        raise WaveError(f"the signal never rises through {level:g}")
-    i = up[0]
-    return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+    return [float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])) for i in up]
 
 
 def mean(time, signal, start, stop):

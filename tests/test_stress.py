@@ -55,3 +55,28 @@ def test_port_count_mismatch_fails(tmp_path):
     (tmp_path / "run.sp").write_text("deck\nxdut supply 0 a pair\n")
     with pytest.raises(stress.StressError):
         stress.devices(*stress.read_netlist(tmp_path / "run.sp", tmp_path / "cells.spice"))
+
+
+def test_body_pairs_and_device_named(netlist):
+    found = stress.devices(*netlist)
+    rows = np.arange(2)
+    # xsecond.xm1 has its body on ground while its drain c rises to 3.7 V
+    traces = {"v(supply)": np.full(2, 3.3), "v(a)": np.zeros(2), "v(b)": np.array([0.2, 0.1]),
+              "v(c)": np.array([0.3, 3.7])}
+    worst = stress.largest(traces, found, rows)
+    assert worst["vdb"] == (pytest.approx(3.7), "xsecond.xm1")
+    assert worst["any"][0] == pytest.approx(3.7)
+    assert worst["any"][1] in ("xsecond.xm1 vds", "xsecond.xm1 vdb")
+    traces["v(b)"] = traces["v(b)"][::-1].copy()
+    traces["v(c)"] = traces["v(c)"][::-1].copy()
+    assert stress.largest(traces, found, rows)["vdb"] == (pytest.approx(3.7), "xsecond.xm1")
+
+
+def test_largest_pair_names_the_later_device(netlist):
+    found = stress.devices(*netlist)
+    rows = np.arange(1)
+    traces = {"v(supply)": np.full(1, 3.0), "v(a)": np.zeros(1), "v(b)": np.full(1, 1.0), "v(c)": np.full(1, 3.62)}
+    worst = stress.largest(traces, found, rows)
+    assert worst["vgd"] == (pytest.approx(2.62), "xsecond.xm1")
+    assert worst["vgb"] == (pytest.approx(3.0), "xdut.xm2")
+    assert worst["vsb"][0] == 0.0
