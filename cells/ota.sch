@@ -58,12 +58,12 @@ C {lab_pin.sym} 380 -200 0 0 {name=p37 lab=vmid}
 C {lab_pin.sym} 420 -170 0 0 {name=p38 lab=vbn}
 C {lab_pin.sym} 420 -200 0 0 {name=p39 lab=nc2}
 T {vmid cascode for rating} 340 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MB6 l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MB6 l=5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=p40 lab=vbn}
 C {lab_pin.sym} 380 0 0 0 {name=p41 lab=vbn}
 C {lab_pin.sym} 420 30 0 0 {name=p42 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p43 lab=vss}
-T {weak diode, sets folding node} 340 50 0 0 0.2 0.2 {}
+T {folding node 0.1 V over Vdsat at 85 C} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP1 l=4u w=272u ng=34 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=p44 lab=vdda}
 C {lab_pin.sym} 580 -400 0 0 {name=p45 lab=vbp}
@@ -94,18 +94,18 @@ C {lab_pin.sym} 1180 200 0 0 {name=p61 lab=cmc}
 C {lab_pin.sym} 1220 230 0 0 {name=p62 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=p63 lab=vss}
 T {sink 129 uA, 0.25 V overdrive} 1140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN3 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN3 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=p64 lab=outp}
 C {lab_pin.sym} 980 0 0 0 {name=p65 lab=vbn}
 C {lab_pin.sym} 1020 30 0 0 {name=p66 lab=trimp}
 C {lab_pin.sym} 1020 0 0 0 {name=p67 lab=vss}
-T {low overdrive for output swing} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MN4 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.19 V Vdsat, saturated at 0.67 V out} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MN4 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=p68 lab=outm}
 C {lab_pin.sym} 1180 0 0 0 {name=p69 lab=vbn}
 C {lab_pin.sym} 1220 30 0 0 {name=p70 lab=trimm}
 C {lab_pin.sym} 1220 0 0 0 {name=p71 lab=vss}
-T {low overdrive for output swing} 1140 50 0 0 0.2 0.2 {}
+T {0.19 V Vdsat, saturated at 0.67 V out} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP2 l=4u w=56u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=p72 lab=vdda}
 C {lab_pin.sym} 980 -400 0 0 {name=p73 lab=vbp}
