@@ -103,7 +103,7 @@ C {sg13g2_pr/rppd.sym} 640 480 0 0 {name=R2 w=0.5e-6 l=190e-6 model=rppd body=vs
 C {lab_pin.sym} 640 450 0 0 {name=l55 lab=refxl}
 C {lab_pin.sym} 640 510 0 0 {name=l56 lab=gx}
 T {flat I R part of the shift} 600 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=M14 l=10u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=M14 l=10u w=10.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 1 {name=l57 lab=gx}
 C {lab_pin.sym} 940 480 0 0 {name=l58 lab=gx}
 C {lab_pin.sym} 980 510 0 1 {name=l59 lab=vcmb}
