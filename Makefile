@@ -4,9 +4,9 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff plots clean
+.PHONY: all netlists rtl layout test signoff plots clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS) $(BUILD)/netlist/core.spice
 
@@ -29,9 +29,20 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 
-# core with its four children, the schematic that the drawn core is matched against
-$(BUILD)/netlist/core.spice: $(BUILD)/netlist/ota.spice $(BUILD)/netlist/cmfb.spice $(BUILD)/netlist/quad_in.spice $(BUILD)/netlist/quad_out.spice spice/core.spice
-	cat $^ > $@
+# core with its four children, the schematic that the drawn core is matched against; the
+# estimated wire loads of spice/core.spice stay out, since the layout brings its own
+CORE_CHILDREN := $(BUILD)/netlist/ota.spice $(BUILD)/netlist/cmfb.spice $(BUILD)/netlist/quad_in.spice $(BUILD)/netlist/quad_out.spice
+$(BUILD)/netlist/core.spice: $(CORE_CHILDREN) spice/core.spice
+	cat $(CORE_CHILDREN) > $@
+	sed -e '/^xw/d' -e '/^\* WIRE LOADS/d' spice/core.spice >> $@
+
+# core drawn by the kit's Magic generators
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
+	test -s $@
 
 # datasheet plots, from a signoff sim of the static and cal benches at tt
 plots: all

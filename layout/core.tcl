@@ -1,9 +1,64 @@
 # SIZES
-# Every drawn size comes from this table. Values are total width, length and finger count of
-# the schematic device (cells/ota.sch, cells/cmfb.sch, cells/quad_in.sch, cells/quad_out.sch).
+# Total width, length and drawn finger count of every device, from the schematics of ota,
+# cmfb, quad_in and quad_out. A device that shares an array takes its finger width from here
+# too, and the array stops the script when its fingers disagree.
 array set size {
-    quad_in   {10.2 10 1}
-    quad_out  {4 10 1}
+    qi          {10.2 10 1}
+    qo          {4 10 1}
+    ota.MI1     {800 0.5 40}
+    ota.MI2     {800 0.5 40}
+    ota.MP1     {272 4 16}
+    ota.MP2     {56 4 14}
+    ota.MP3     {56 4 14}
+    ota.MP0     {8 4 2}
+    ota.MP4     {8 4 2}
+    ota.MP5     {4 1 1}
+    ota.MP6     {28 1 4}
+    ota.MP7     {28 1 4}
+    ota.MN1     {60 2 12}
+    ota.MN2     {60 2 12}
+    ota.MN3     {20 1 2}
+    ota.MN4     {20 1 2}
+    ota.MB1     {8 4 2}
+    ota.MB3     {10 1 1}
+    ota.MB4     {4 4 1}
+    ota.MB5     {4 1 1}
+    ota.MB6     {1 5 1}
+    ota.MD2     {1 1 1}
+    ota.MD3     {1 1 1}
+    ota.MD4     {1 2 1}
+    ota.MD5     {1 2 1}
+    ota.C1      {32 32}
+    ota.C2      {32 32}
+    cmfb.MB1    {4 4 1}
+    cmfb.MB2    {4 4 1}
+    cmfb.MB3    {10 1 1}
+    cmfb.MP0    {8 4 2}
+    cmfb.MP1    {16 4 4}
+    cmfb.MP2    {16 4 4}
+    cmfb.MA     {2 4 1}
+    cmfb.MB     {2 4 1}
+    cmfb.MC     {2 4 1}
+    cmfb.MD     {2 4 1}
+    cmfb.MN1    {4 4 2}
+    cmfb.MN2    {4 4 2}
+    cmfb.MD1    {1 1 1}
+}
+
+# PORTS AND TRUNKS
+# Every net runs on its own vertical Metal4 trunk east of the device column, and every
+# connection reaches its trunk on a horizontal Metal3 line. A and B, outp and outm, fbp and
+# fbm sit on neighbouring trunks so each pair sees the same wiring.
+set ports {vdda vss vcm xgp xgm yp ym zgp zgm outp outm fbp fbm ib_ota ib_cmfb en trimp trimm vmid}
+set nets {vdda vss a b outp outm fbp fbm trimp trimm cmc tail pp pm vbp vbn nbs nc1 nc2
+    xgp xgm yp ym zgp zgm vcm vmid en ib_ota ib_cmfb cnbs cvbp nf t1 t2}
+set column 82.0
+set trunk_pitch 1.4
+set index 0
+foreach net $nets {
+    set trunk($net) [expr {$column + 3.0 + $index * $trunk_pitch}]
+    set taps($net) {}
+    incr index
 }
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -25,7 +80,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# horizontal and vertical wires, given by their centre line
+# wires given by their centre line
 proc hwire {layer y x1 x2 {width 0.4}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
@@ -36,7 +91,7 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# via stack from metal lower to metal upper at one point, with 0.4 um pads on every layer
+# via stack between two of Metal1 to Metal5, 0.4 um pads
 proc stack {x y lower upper} {
     for {set level $lower} {$level <= $upper} {incr level} {
         rect m$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -44,6 +99,14 @@ proc stack {x y lower upper} {
     for {set level $lower} {$level < $upper} {incr level} {
         rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
+}
+
+# a Metal3 line from x to the net's trunk
+proc tap {net x y} {
+    global trunk taps
+    hwire m3 $y $x $trunk($net)
+    stack $trunk($net) $y 3 4
+    lappend taps($net) $y
 }
 
 # DEVICES
@@ -63,12 +126,11 @@ proc device {type args} {
     return $name
 }
 
-proc place {cell x y {orient 0}} {
+proc place {cell x y} {
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [ongrid $x]um [ongrid $y]um
+    getcell $cell child 0 0 parent [ongrid $x]um [ongrid $y]um
 }
 
-# strip k of a finger array at x0 with pitch p and n fingers
 proc strip {x0 pitch fingers k} {
     return [expr {$x0 + ($k - $fingers / 2.0) * $pitch}]
 }
@@ -77,9 +139,8 @@ proc gate {x0 pitch fingers k} {
     return [expr {$x0 + ($k + 0.5 - $fingers / 2.0) * $pitch}]
 }
 
-# substrate or well tap ring with a 0.4 um Metal1 overlay, centre line given
+# tap ring with a 0.4 um Metal1 overlay on its centre line; an n ring also gets its well
 proc ring {kind x1 y1 x2 y2} {
-    global sg13g2::ruleset
     if {$kind eq "p"} {
         set types {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
     } else {
@@ -103,20 +164,156 @@ proc ring {kind x1 y1 x2 y2} {
     hwire m1 $y2 $x1 $x2
     vwire m1 $x1 $y1 $y2
     vwire m1 $x2 $y1 $y2
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.85}] [expr {$y1 - 0.85}] [expr {$x2 + 0.85}] [expr {$y2 + 0.85}]
+    }
+}
+
+# COLUMN
+# Blocks are stacked from the bottom of the column, 3 um apart ring to ring.
+set cursor 0.0
+
+proc finger_width {names} {
+    global size
+    set widths {}
+    foreach name $names {
+        lassign $size($name) width length fingers
+        lappend widths [expr {double($width) / $fingers}] $length
+    }
+    set first [lrange $widths 0 1]
+    foreach {width length} $widths {
+        if {abs($width - [lindex $first 0]) > 1e-6 || $length != [lindex $first 1]} {
+            error "devices $names do not share one finger size"
+        }
+    }
+    return $first
+}
+
+# One finger array from the kit's generator with every finger wired on its own. fingers is a
+# list of {gate left right} nets; a strip between two fingers must carry the same net on both.
+# Gates reach Metal3 lines above the array on Metal2, strips reach lines below it, and each
+# line runs east to its trunk. The ring is tied to body.
+proc bank {kind names fingers body} {
+    global cursor column
+    lassign [finger_width $names] width length
+    set count [llength $fingers]
+    set pitch [expr {$length + 0.38}]
+    set type [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+
+    set strips [list [lindex $fingers 0 1]]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $fingers $k] gate_net left right
+        if {[lindex $strips end] ne $left} {
+            error "array $names: finger $k starts on $left after [lindex $strips end]"
+        }
+        lappend strips $right
+    }
+    set gate_nets {}
+    set strip_nets {}
+    foreach finger $fingers {
+        if {[lindex $finger 0] ni $gate_nets} {lappend gate_nets [lindex $finger 0]}
+    }
+    foreach net $strips {
+        if {$net ni $strip_nets} {lappend strip_nets $net}
+    }
+
+    # vertical budget
+    set below [expr {0.8 * ([llength $strip_nets] + 1)}]
+    set above [expr {0.22 + 0.8 * ([llength $gate_nets] + 1)}]
+    set ring_bottom [expr {$cursor + 2.0}]
+    set y0 [expr {$ring_bottom + $below + $width / 2.0}]
+    set ring_top [expr {$y0 + $width / 2.0 + $above}]
+    set span [expr {$count * $pitch + 0.3}]
+    set x0 [expr {1.5 + $span / 2.0}]
+    set ring_left 0.5
+    set ring_right [expr {$span + 2.5}]
+    if {$ring_right > $column} {error "array $names is [format %.1f $ring_right] um wide"}
+
+    set cell [device $type w $width l $length nf $count guard 0 doports 0 conn_gates 0 topc 1 botc 0]
+    place $cell $x0 $y0
+    ring [expr {$kind eq "n" ? "p" : "n"}] $ring_left $ring_bottom $ring_right $ring_top
+    stack $ring_right $ring_top 1 3
+    tap $body $ring_right $ring_top
+
+    # gates
+    set pad [expr {$y0 + $width / 2.0 + 0.22}]
+    foreach net $gate_nets {
+        set line [expr {$pad + 0.8 * ([lsearch $gate_nets $net] + 1)}]
+        set first ""
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $fingers $k 0] ne $net} continue
+            set x [gate $x0 $pitch $count $k]
+            if {$first eq ""} {set first $x}
+            vwire m2 $x $pad $line 0.26
+            stack $x $line 2 3
+        }
+        tap $net $first $line
+    }
+
+    # strips
+    set edge [expr {$y0 - $width / 2.0 + 0.1}]
+    foreach net $strip_nets {
+        set line [expr {$y0 - $width / 2.0 - 0.8 * ([lsearch $strip_nets $net] + 1)}]
+        set first ""
+        for {set k 0} {$k <= $count} {incr k} {
+            if {[lindex $strips $k] ne $net} continue
+            set x [strip $x0 $pitch $count $k]
+            if {$first eq ""} {set first $x}
+            vwire m2 $x $edge $line 0.26
+            stack $x $line 2 3
+        }
+        tap $net $first $line
+    }
+
+    set cursor [expr {$ring_top + 2.5}]
+}
+
+# two fingers sharing their drain
+proc pair {gate source drain} {
+    return [list [list $gate $source $drain] [list $gate $drain $source]]
+}
+
+# fingers of a pattern of units, each unit {gate drain}, all on one source
+proc unit_fingers {source pattern} {
+    set fingers {}
+    foreach unit $pattern {
+        lappend fingers {*}[pair [lindex $unit 0] $source [lindex $unit 1]]
+    }
+    return $fingers
+}
+
+# one device in one array, nf fingers
+proc single {kind name gate_net drain source body} {
+    global size
+    set fingers {}
+    set count [lindex $size($name) 2]
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k % 2 == 0} {
+            lappend fingers [list $gate_net $drain $source]
+        } else {
+            lappend fingers [list $gate_net $source $drain]
+        }
+    }
+    bank $kind [list $name] $fingers $body
 }
 
 # QUAD
 # Two rows of two devices sharing the y strip, with the a devices on one diagonal and the b
 # devices on the other, so a linear gradient in x or y cancels in a - b. A dummy of the same
-# size closes each row end. Returns the ends of its M3 lines at the left and right edges.
-proc quad {name x0 y0 width length} {
+# size closes each row end, and every line leaves the quad to the east.
+proc quad {name gp gm yp ym} {
+    global size cursor
+    lassign $size($name) width length
     set pitch [expr {$length + 0.38}]
     set row [expr {$width / 2.0 + 0.22 + 1.5}]
     set pad [expr {$width / 2.0 + 0.22}]
     set dummy_x [expr {1.5 * $pitch + 1.3}]
     set ring_x [expr {$dummy_x + $pitch / 2.0 + 1.4}]
     set ring_y [expr {$row + $pad + 1.6}]
-    set edge [expr {$ring_x + 1.0}]
+    set reach [expr {$width / 2.0 - 0.6}]
+    set inner [expr {$reach / 3.0}]
+    set x0 [expr {$ring_x + 0.5}]
+    set y0 [expr {$cursor + 2.0 + $ring_y}]
 
     set pair [device sg13_hv_nmos w $width l $length nf 2 guard 0 doports 0]
     set single [device sg13_hv_nmos w $width l $length nf 1 guard 0 doports 0]
@@ -128,8 +325,9 @@ proc quad {name x0 y0 width length} {
         }
     }
     ring p [expr {$x0 - $ring_x}] [expr {$y0 - $ring_y}] [expr {$x0 + $ring_x}] [expr {$y0 + $ring_y}]
+    stack [expr {$x0 + $ring_x}] [expr {$y0 + $ring_y}] 1 3
+    tap vss [expr {$x0 + $ring_x}] [expr {$y0 + $ring_y}]
 
-    # strips and gates
     set left [strip $x0 $pitch 2 0]
     set middle [strip $x0 $pitch 2 1]
     set right [strip $x0 $pitch 2 2]
@@ -139,36 +337,27 @@ proc quad {name x0 y0 width length} {
     set bottom [expr {$y0 - $row}]
 
     # a and b: top row a left and b right, bottom row the other way round
-    hwire m3 [expr {$top + 2}] $left [expr {$x0 - $edge}]
-    stack $left [expr {$top + 2}] 2 3
-    hwire m3 [expr {$top - 2}] $right [expr {$x0 + $edge}]
-    stack $right [expr {$top - 2}] 2 3
-    hwire m3 [expr {$bottom + 2}] $right [expr {$x0 - $edge}]
-    stack $right [expr {$bottom + 2}] 2 3
-    hwire m3 [expr {$bottom - 2}] $left [expr {$x0 + $edge}]
-    stack $left [expr {$bottom - 2}] 2 3
-
-    # y strips
-    hwire m3 $top $middle [expr {$x0 - $edge}]
-    stack $middle $top 2 3
-    hwire m3 $bottom $middle [expr {$x0 + $edge}]
-    stack $middle $bottom 2 3
+    # The dummy lines take the outermost places, since their gate risers cross everything above.
+    foreach {net x y} [list a $left [expr {$top + $inner}] b $right [expr {$top - $reach}] \
+            a $right [expr {$bottom + $reach}] b $left [expr {$bottom - $inner}] \
+            $yp $middle [expr {$top - $inner}] $ym $middle [expr {$bottom + $inner}]] {
+        stack $x $y 2 3
+        tap $net $x $y
+    }
 
     # gates, joined between the rows
-    foreach x [list $gate_p $gate_m] {
+    foreach {net x y} [list $gp $gate_p [expr {$y0 + 0.5}] $gm $gate_m [expr {$y0 - 0.5}]] {
         vwire m2 $x [expr {$top - $pad}] [expr {$bottom + $pad}]
+        stack $x $y 2 3
+        tap $net $x $y
     }
-    hwire m3 [expr {$y0 + 0.5}] $gate_p [expr {$x0 - $edge}]
-    stack $gate_p [expr {$y0 + 0.5}] 2 3
-    hwire m3 [expr {$y0 - 0.5}] $gate_m [expr {$x0 + $edge}]
-    stack $gate_m [expr {$y0 - 0.5}] 2 3
 
     # dummies to the ring
     foreach side {-1 1} {
         set x [expr {$x0 + $side * $dummy_x}]
         set outer [expr {$x0 + $side * $ring_x}]
         foreach level {-1 1} {
-            set y [expr {$y0 + $level * ($row + 4)}]
+            set y [expr {$y0 + $level * ($row + $reach)}]
             hwire m3 $y [expr {$x - $side * $pitch / 2.0}] $outer
             stack [expr {$x - $pitch / 2.0}] $y 2 3
             stack [expr {$x + $pitch / 2.0}] $y 2 3
@@ -178,23 +367,30 @@ proc quad {name x0 y0 width length} {
             stack $x $gate_y 2 3
         }
     }
-
-    set west [expr {$x0 - $edge}]
-    set east [expr {$x0 + $edge}]
-    return [dict create \
-        a [list [list $west [expr {$top + 2}]] [list $west [expr {$bottom + 2}]]] \
-        b [list [list $east [expr {$top - 2}]] [list $east [expr {$bottom - 2}]]] \
-        yp [list [list $west $top]] ym [list [list $east $bottom]] \
-        gp [list [list $west [expr {$y0 + 0.5}]]] gm [list [list $east [expr {$y0 - 0.5}]]] \
-        vss [list [list [expr {$x0 - $ring_x}] [expr {$y0 + $ring_y}]]] \
-        width [expr {2 * $edge}] height [expr {2 * ($ring_y + 0.5)}]]
+    set cursor [expr {$y0 + $ring_y + 2.5}]
 }
 
-# LABELS
-proc pin {net layer x y} {
-    box values [ongrid [expr {$x - 0.1}]]um [ongrid [expr {$y - 0.1}]]um [ongrid [expr {$x + 0.1}]]um [ongrid [expr {$y + 0.1}]]um
-    label $net c $layer
-    port make
+# MILLER CAPACITORS
+# Top plates (outp, outm) leave upwards on TopMetal1, bottom plates (cmc) on Metal5.
+proc capacitors {} {
+    global size cursor
+    lassign $size(ota.C1) width length
+    set cell [device cap_cmim w $width l $length doports 0]
+    set half [expr {$width / 2.0 + 0.6}]
+    set y0 [expr {$cursor + 1.5 + $half}]
+    foreach {name net x rise} [list C1 outp [expr {1.5 + $half}] 1.6 C2 outm [expr {4.5 + 3 * $half}] 3.2] {
+        place $cell $x $y0
+        set y [expr {$y0 - $half + 1.0}]
+        stack $x $y 3 5
+        tap cmc $x $y
+        set y [expr {$y0 + $half + $rise}]
+        rect metal6 [expr {$x - 1.0}] [expr {$y0 + $half - 3.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        stack $x $y 3 5
+        rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        tap $net $x $y
+    }
+    set cursor [expr {$y0 + $half + 6.0}]
 }
 
 # CORE
@@ -202,24 +398,74 @@ cellname create core
 load core
 units microns
 
-lassign $size(quad_in) width length fingers
-set qi [quad quad_in 0 0 $width $length]
-dict for {net points} $qi {
-    if {$net in {width height}} continue
-    lassign [lindex $points 0] x y
-    pin $net [expr {$net eq "vss" ? "m1" : "m3"}] $x $y
-}
+# quads: quad_in from the x gates and y, quad_out from the z gates with fbm on its op side
+quad qi xgp xgm yp ym
+quad qo zgp zgm fbm fbp
 
-# every A line of a quad to its trunk
-foreach net {a b} {
-    set points [dict get $qi $net]
-    set x [lindex $points 0 0]
-    set trunk [expr {$x + ($net eq "a" ? -1.0 : 1.0)}]
-    foreach point $points {
-        hwire m3 [lindex $point 1] $x $trunk
-        stack $trunk [lindex $point 1] 3 4
+# input pair, ABBA in units of two fingers
+set pattern {}
+for {set k 0} {$k < 10} {incr k} {
+    lappend pattern {a trimm} {b trimp} {b trimp} {a trimm}
+}
+bank p {ota.MI1 ota.MI2} [unit_fingers tail $pattern] tail
+
+# PMOS current sources on vbp
+single p ota.MP1 vbp tail vdda vdda
+# branch sources in two rows, one the mirror of the other
+bank p {ota.MP2 ota.MP3} [unit_fingers vdda {{vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp}}] vdda
+bank p {ota.MP2 ota.MP3} [unit_fingers vdda {{vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm}}] vdda
+bank p {ota.MP0 ota.MP4} [unit_fingers vdda {{vbp vbp} {vbp nc2}}] vdda
+
+# output PMOS cascodes, each in its own well
+single p ota.MP6 vmid outp pp pp
+single p ota.MP7 vmid outm pm pm
+single p ota.MP5 vmid vbn nc2 nc2
+
+capacitors
+
+# folding sinks ABBA, then the NMOS cascodes
+set pattern {}
+for {set k 0} {$k < 3} {incr k} {
+    lappend pattern {cmc trimp} {cmc trimm} {cmc trimm} {cmc trimp}
+}
+bank n {ota.MN1 ota.MN2} [unit_fingers vss $pattern] vss
+single n ota.MN3 vbn outp trimp vss
+single n ota.MN4 vbn outm trimm vss
+
+# OTA bias and disable pull-downs
+single n ota.MB1 ib_ota ib_ota nbs vss
+single n ota.MB4 ib_ota nc1 nbs vss
+single n ota.MB3 en nbs vss vss
+single n ota.MB5 vmid vbp nc1 vss
+single n ota.MB6 vbn vbn vss vss
+single n ota.MD2 nbs vbn vss vss
+single n ota.MD3 nbs cmc vss vss
+single n ota.MD4 nbs outp vss vss
+single n ota.MD5 nbs outm vss vss
+
+# CMFB
+single n cmfb.MB1 ib_cmfb ib_cmfb cnbs vss
+single n cmfb.MB2 ib_cmfb cvbp cnbs vss
+single n cmfb.MB3 en cnbs vss vss
+bank p {cmfb.MP1 cmfb.MP2 cmfb.MP0} [unit_fingers vdda {{cvbp t1} {cvbp t2} {cvbp cvbp} {cvbp t2} {cvbp t1}}] vdda
+bank p {cmfb.MA cmfb.MB} [list {fbp nf t1} {vcm t1 cmc}] t1
+bank p {cmfb.MC cmfb.MD} [list {fbm nf t2} {vcm t2 cmc}] t2
+bank n {cmfb.MN1 cmfb.MN2} [unit_fingers vss {{nf nf} {nf cmc}}] vss
+single n cmfb.MD1 cnbs cmc vss vss
+
+# TRUNKS AND PORT LABELS
+set top $cursor
+foreach net $nets {
+    if {[llength $taps($net)] == 0} {error "net $net has no connection"}
+    set low [tcl::mathfunc::min {*}$taps($net)]
+    set high [expr {$net in $ports ? $top : [tcl::mathfunc::max {*}$taps($net)]}]
+    vwire m4 $trunk($net) $low $high 0.6
+    if {$net in $ports} {
+        box values [ongrid [expr {$trunk($net) - 0.2}]]um [ongrid [expr {$top - 0.2}]]um \
+            [ongrid [expr {$trunk($net) + 0.2}]]um [ongrid [expr {$top + 0.2}]]um
+        label $net c m4
+        port make
     }
-    vwire m4 $trunk [lindex $points 0 1] [lindex $points 1 1]
 }
 
 gds write $out/core.gds
