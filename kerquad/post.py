@@ -92,8 +92,8 @@ def cal(args):
 
 # SIGNAL PATH
 
-def static(args):
-    traces = raw.read(folder() / "static.raw", ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
+def static(args, name="static.raw"):
+    traces = raw.read(folder() / name, ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
                                                "v(yp_source)", "v(ym_source)"])
     xs = differential(traces, "v(xp_source)", "v(xm_source)")
     ys = differential(traces, "v(yp_source)", "v(ym_source)")
@@ -101,6 +101,10 @@ def static(args):
     if xs.size != args.points ** 2:
         raise product.FitError(f"the grid holds {xs.size} points, not {args.points ** 2}")
     show_fit("err_pct", xs, ys, outs)
+
+
+def core(args):
+    static(args, "core.raw")
 
 
 def bw(args):
@@ -164,6 +168,7 @@ def main(argv=None):
     grid.add_argument("--window", type=float, default=300e-9)
     commands.add_parser("cal")
     commands.add_parser("static").add_argument("--points", type=int, default=9)
+    commands.add_parser("core").add_argument("--points", type=int, default=9)
     commands.add_parser("bw")
     commands.add_parser("stb")
     commands.add_parser("noise")
@@ -171,7 +176,7 @@ def main(argv=None):
     sine.add_argument("--frequency", type=float, default=100e3)
     sine.add_argument("--periods", type=int, default=2)
     args = parser.parse_args(argv)
-    handler = {"whole": whole, "cal": cal, "static": static, "bw": bw, "stb": stb, "noise": noise_figure, "thd": thd}[args.bench]
+    handler = {"whole": whole, "cal": cal, "static": static, "core": core, "bw": bw, "stb": stb, "noise": noise_figure, "thd": thd}[args.bench]
     try:
         handler(args)
     except (raw.RawError, product.FitError, loop.LoopError, noise.NoiseError, waves.WaveError, stress.StressError) as error:
