@@ -48,7 +48,7 @@ array set size {
 # PORTS AND TRUNKS
 # Every net runs on its own vertical Metal4 trunk east of the device column, and every
 # connection reaches its trunk on a horizontal Metal3 line. A and B, outp and outm, fbp and
-# fbm sit on neighbouring trunks so each pair sees the same wiring.
+# fbm sit on neighbouring trunks so that each pair is wired alike.
 set ports {vdda vss vcm xgp xgm yp ym zgp zgm outp outm fbp fbm ib_ota ib_cmfb en trimp trimm vmid}
 set nets {vdda vss a b outp outm fbp fbm trimp trimm cmc tail pp pm vbp vbn nbs nc1 nc2
     xgp xgm yp ym zgp zgm vcm vmid en ib_ota ib_cmfb cnbs cvbp nf t1 t2}
