@@ -137,8 +137,8 @@ def cal(args):
 
 # SIGNAL PATH
 
-def static(args):
-    traces = raw.read(folder() / "static.raw", ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
+def static(args, name="static.raw"):
+    traces = raw.read(folder() / name, ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
                                                "v(yp_source)", "v(ym_source)"])
     xs = differential(traces, "v(xp_source)", "v(xm_source)")
     ys = differential(traces, "v(yp_source)", "v(ym_source)")
@@ -146,6 +146,10 @@ def static(args):
     if xs.size != args.points ** 2:
         raise product.FitError(f"the grid holds {xs.size} points, not {args.points ** 2}")
     show_fit("err_pct", xs, ys, outs)
+
+
+def core(args):
+    static(args, "core.raw")
 
 
 def bw(args):
@@ -213,6 +217,7 @@ def main(argv=None):
     calibration.add_argument("--points", type=int, default=9)
     calibration.add_argument("--window", type=float, default=100e-9)
     commands.add_parser("static").add_argument("--points", type=int, default=9)
+    commands.add_parser("core").add_argument("--points", type=int, default=9)
     commands.add_parser("bw")
     commands.add_parser("stb")
     commands.add_parser("noise")
@@ -220,7 +225,7 @@ def main(argv=None):
     sine.add_argument("--frequency", type=float, default=100e3)
     sine.add_argument("--periods", type=int, default=2)
     args = parser.parse_args(argv)
-    handler = {"whole": whole, "cal": cal, "static": static, "bw": bw, "stb": stb, "noise": noise_figure, "thd": thd}[args.bench]
+    handler = {"whole": whole, "cal": cal, "static": static, "core": core, "bw": bw, "stb": stb, "noise": noise_figure, "thd": thd}[args.bench]
     try:
         handler(args)
     except (raw.RawError, product.FitError, loop.LoopError, noise.NoiseError, waves.WaveError, stress.StressError) as error:
