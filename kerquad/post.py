@@ -137,19 +137,25 @@ def cal(args):
 
 # SIGNAL PATH
 
-def static(args, name="static.raw"):
+def static(args, name="static.raw", headroom=True):
+    folding_nodes = ["v(xdut.trimp)", "v(xdut.trimm)"] if headroom else []
     traces = raw.read(folder() / name, ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
-                                               "v(yp_source)", "v(ym_source)"])
+                                        "v(yp_source)", "v(ym_source)"] + folding_nodes)
     xs = differential(traces, "v(xp_source)", "v(xm_source)")
     ys = differential(traces, "v(yp_source)", "v(ym_source)")
     outs = differential(traces, "v(outp)", "v(outm)")
     if xs.size != args.points ** 2:
         raise product.FitError(f"the grid holds {xs.size} points, not {args.points ** 2}")
     show_fit("err_pct", xs, ys, outs)
+    if headroom:
+        folding = np.minimum(traces["v(xdut.trimp)"], traces["v(xdut.trimm)"])
+        cascode = np.minimum(traces["v(outp)"] - traces["v(xdut.trimp)"], traces["v(outm)"] - traces["v(xdut.trimm)"])
+        show("sink_vds_min_mv", np.min(folding) * 1e3)
+        show("cascode_vds_min_mv", np.min(cascode) * 1e3)
 
 
 def core(args):
-    static(args, "core.raw")
+    static(args, "core.raw", headroom=False)
 
 
 def bw(args):

@@ -2,9 +2,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kerquad import raw
+
+from . import rawfile
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,3 +59,32 @@ def test_truncated_file_fails(tmp_path, divider):
 def test_absent_trace_fails(divider):
     with pytest.raises(raw.RawError):
         raw.read(divider, ["v(nowhere)"])
+
+
+def test_written_file_reads_back(tmp_path):
+    path = rawfile.write(tmp_path / "ok.raw", {"time": np.arange(4.0), "v(a)": np.array([0.0, 1.0, 2.0, 3.0])})
+    assert raw.read(path, ["v(a)"])["v(a)"][2] == pytest.approx(2.0)
+
+
+def test_complex_file_reads_back(tmp_path):
+    path = rawfile.write(tmp_path / "ac.raw", {"frequency": np.array([1.0, 10.0, 100.0]) + 0j,
+                                                 "v(a)": np.array([1 + 1j, 0.5j, -2.0])}, plot="AC Analysis")
+    assert raw.read(path, ["v(a)"])["v(a)"][1] == pytest.approx(0.5j)
+
+
+def test_lowered_point_count_fails(tmp_path):
+    path = rawfile.write(tmp_path / "short.raw", {"time": np.arange(4.0), "v(a)": np.ones(4)}, points=3)
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_trailing_bytes_fail(tmp_path):
+    path = rawfile.write(tmp_path / "tail.raw", {"time": np.arange(4.0), "v(a)": np.ones(4)}, tail=b"\0" * 16)
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_nan_data_fails(tmp_path):
+    path = rawfile.write(tmp_path / "nan.raw", {"time": np.arange(4.0), "v(a)": np.full(4, np.nan)})
+    with pytest.raises(raw.RawError):
+        raw.read(path)

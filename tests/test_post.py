@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from kerquad import post, product
+
+from . import rawfile
+
+FS = product.FULL_SCALE
+LEVELS = np.linspace(-FS, FS, 9)
+
+
+def run(monkeypatch, tmp_path, capsys, *argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = post.main(list(argv))
+    printed = capsys.readouterr().out
+    figures = {}
+    for line in printed.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return status, figures
+
+
+def grid():
+    y, x = np.meshgrid(LEVELS, LEVELS, indexing="ij")
+    return x.ravel(), y.ravel()
+
+
+def sources(x, y):
+    return {"v(xp_source)": 0.8 + x / 2, "v(xm_source)": 0.8 - x / 2,
+            "v(yp_source)": 0.8 + y / 2, "v(ym_source)": 0.8 - y / 2}
+
+
+# STATIC GRID
+
+@pytest.mark.parametrize("worst", [0, 80])
+def test_static_error_and_headroom(monkeypatch, tmp_path, capsys, worst):
+    x, y = grid()
+    out = 4.0 * x * y
+    out[worst] += 2.5e-3
+    trimp = np.full(81, 0.45)
+    trimp[40] = 0.38
+    traces = {"v(outp)": 0.8 + out / 2, "v(outm)": 0.8 - out / 2, **sources(x, y),
+              "v(xdut.trimp)": trimp, "v(xdut.trimm)": np.full(81, 0.47)}
+    rawfile.write(tmp_path / "static.raw", traces, plot="DC transfer characteristic")
+    status, figures = run(monkeypatch, tmp_path, capsys, "static", "--points", "9")
+    assert status == 0
+    k = np.dot(x * y, out) / np.dot(x * y, x * y)
+    assert figures["err_pct"] == pytest.approx(np.max(np.abs(out - k * x * y)) / FS * 100, rel=1e-4)
+    assert figures["err_pct"] > 0.9
+    assert figures["sink_vds_min_mv"] == pytest.approx(380)
+    # outp - trimp at the lowest output and the lowest trimp
+    expected = 1e3 * min(np.min(0.8 + out / 2 - trimp), np.min(0.8 - out / 2 - 0.47))
+    assert figures["cascode_vds_min_mv"] == pytest.approx(expected)
+
+
+def test_static_wrong_grid_size_fails(monkeypatch, tmp_path, capsys):
+    x, y = grid()
+    out = 4.0 * x * y
+    traces = {"v(outp)": 0.8 + out / 2, "v(outm)": 0.8 - out / 2, **sources(x, y),
+              "v(xdut.trimp)": np.full(81, 0.45), "v(xdut.trimm)": np.full(81, 0.45)}
+    rawfile.write(tmp_path / "static.raw", {name: values[:72] for name, values in traces.items()})
+    status, _ = run(monkeypatch, tmp_path, capsys, "static", "--points", "9")
+    assert status == 1
+
+
+# SMALL-SIGNAL BENCHES
+
+def test_bandwidth_of_single_pole(monkeypatch, tmp_path, capsys):
+    frequency = np.logspace(3, 9, 601)
+    gain = 1.0 / (1 + 1j * frequency / 2.0e6)
+    rawfile.write(tmp_path / "bw.raw", {"frequency": frequency + 0j, "v(outp)": gain / 2, "v(outm)": -gain / 2},
+                  plot="AC Analysis")
+    status, figures = run(monkeypatch, tmp_path, capsys, "bw")
+    assert status == 0
+    assert figures["f3db_mhz"] == pytest.approx(2.0, rel=0.01)
+    assert figures["gain_lf"] == pytest.approx(1.0, rel=1e-3)
+
+
+def two_pole(frequency, t0, first, second):
+    s = 1j * frequency
+    return t0 / ((1 + s / first) * (1 + s / second))
+
+
+def write_break(folder, mode, frequency, loop_gain):
+    """Voltage and current injection files whose ratios both equal 2T + 1, so the combined ratio is T."""
+    ratio = 2 * loop_gain + 1
+    sign = -1 if mode == "dm" else 1
+    fb = np.full(frequency.size, 0.5 + 0j)
+    rawfile.write(folder / f"stb_{mode}_v.raw", {"frequency": frequency + 0j, "v(outp)": -ratio * fb,
+                                                  "v(outm)": sign * -ratio * fb, "v(fbp)": fb, "v(fbm)": sign * fb},
+                  plot="AC Analysis")
+    injected = ratio.copy()
+    sensed = 1 + ratio
+    rawfile.write(folder / f"stb_{mode}_i.raw", {"frequency": frequency + 0j, "i(vinjp)": injected,
+                                                  "i(vinjm)": sign * injected, "i(vsensep)": sensed,
+                                                  "i(vsensem)": sign * sensed},
+                  plot="AC Analysis")
+
+
+def test_stb_margins_of_analytic_loops(monkeypatch, tmp_path, capsys):
+    frequency = np.logspace(2, 9, 701)
+    write_break(tmp_path, "dm", frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    write_break(tmp_path, "cm", frequency, two_pole(frequency, 100, 1e4, 1e8))
+    status, figures = run(monkeypatch, tmp_path, capsys, "stb")
+    assert status == 0
+    assert figures["pm_dm_deg"] == pytest.approx(51.8, abs=0.3)
+    assert figures["t0_dm"] == pytest.approx(abs(two_pole(frequency[0], 1000, 1e3, 1e6)), rel=1e-4)
+    # T0 = 100 with poles at 10 kHz and 100 MHz: crossing near 1 MHz, margin 90.0 degrees
+    assert figures["pm_cm_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["t0_cm"] == pytest.approx(100, rel=1e-3)
+    assert figures["fc_cm_mhz"] == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("worst", ["00", "f0"])
+def test_noise_takes_the_worst_state(monkeypatch, tmp_path, capsys, worst):
+    frequency = np.logspace(3, 6, 301)
+    for state in ("00", "0f", "f0"):
+        density = np.full(frequency.size, 300e-9 if state == worst else 100e-9)
+        rawfile.write(tmp_path / f"noise_{state}.raw", {"frequency": frequency, "onoise_spectrum": density},
+                      plot="Noise Spectral Density Curves")
+    status, figures = run(monkeypatch, tmp_path, capsys, "noise")
+    assert status == 0
+    rms = 300e-9 * np.sqrt(1e6 - 1e3)
+    assert figures[f"noise_{worst}_uv"] == pytest.approx(rms * 1e6, rel=1e-3)
+    assert figures["dr_db"] == pytest.approx(20 * np.log10(FS / np.sqrt(2) / rms), abs=0.01)
+
+
+@pytest.mark.parametrize("second, third", [(-50, -60), (-60, -50)])
+def test_thd_counts_both_harmonics(monkeypatch, tmp_path, capsys, second, third):
+    time = np.linspace(0, 40e-6, 40001)
+    phase = 2 * np.pi * 100e3 * time
+    out = FS * (np.sin(phase) + 10 ** (second / 20) * np.sin(2 * phase) + 10 ** (third / 20) * np.sin(3 * phase))
+    rawfile.write(tmp_path / "thd.raw", {"time": time, "v(outp)": out / 2, "v(outm)": -out / 2})
+    status, figures = run(monkeypatch, tmp_path, capsys, "thd", "--periods", "2")
+    assert status == 0
+    assert figures["thd_dbc"] == pytest.approx(10 * np.log10(1e-5 + 1e-6), abs=0.05)
