@@ -43,6 +43,13 @@ def label(temperature):
     return f"m{-temperature}" if temperature < 0 else f"p{temperature}"
 
 
+def largest_drift(offsets):
+    """Largest change in V of the offset from its value at 27 C, over the other temperatures."""
+    if 27 not in offsets or len(offsets) < 2:
+        raise ValueError("need the offset at 27 C and at one other temperature or more")
+    return max(abs(offset - offsets[27]) for temperature, offset in offsets.items() if temperature != 27)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     runs = "".join(RUN.format(temperature=t, label=label(t)) for t in TEMPERATURES)
@@ -69,7 +76,7 @@ def main():
     for temperature, offset in offsets.items():
         print(f"offset_{label(temperature)}_mv = {offset * 1e3:.6g}")
     print(f"trim_code = {float(code[1]):.6g}")
-    print(f"drift_mv = {max(abs(offsets[t] - offsets[27]) for t in TEMPERATURES[1:]) * 1e3:.6g}")
+    print(f"drift_mv = {largest_drift(offsets) * 1e3:.6g}")
     return 0
 
 

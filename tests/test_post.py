@@ -135,3 +135,61 @@ def test_thd_counts_both_harmonics(monkeypatch, tmp_path, capsys, second, third)
     status, figures = run(monkeypatch, tmp_path, capsys, "thd", "--periods", "2")
     assert status == 0
     assert figures["thd_dbc"] == pytest.approx(10 * np.log10(1e-5 + 1e-6), abs=0.05)
+
+
+@pytest.mark.parametrize("cold, hot, expected", [(2.1e-3, 0.4e-3, 1.6e-3), (0.4e-3, -1.3e-3, 1.8e-3)])
+def test_drift_takes_the_worst_temperature(cold, hot, expected):
+    from kerquad import drift
+    assert drift.largest_drift({27: 0.5e-3, -40: cold, 85: hot}) == pytest.approx(expected)
+
+
+def test_drift_without_27_fails():
+    from kerquad import drift
+    with pytest.raises(ValueError):
+        drift.largest_drift({-40: 1e-3, 85: 2e-3})
+
+
+# WHOLE CIRCUIT
+
+CELLS = """.subckt pair vdda vss in out
+XM1 out in vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+XM2 out in vdda vdda sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+def whole_case(folder, ready_at=20e-6, worst=4):
+    start, step = 27e-6, 0.6e-6
+    time = np.arange(0, start + 9 * step + 1e-9, 10e-9)
+    levels = np.array([-FS, 0, FS])
+    x = np.zeros(time.size)
+    y = np.zeros(time.size)
+    out = np.zeros(time.size)
+    for n in range(9):
+        inside = (time >= start + n * step) & (time < start + (n + 1) * step + 1e-12)
+        x[inside], y[inside] = levels[n % 3], levels[n // 3]
+        out[inside] = 4.0 * x[inside] * y[inside] + (2.5e-3 if n == worst else 0.0)
+    swing = np.where(time > 5e-6, 3.3, 0.0)
+    traces = {"time": time, "v(outp)": 0.8 + out / 2, "v(outm)": 0.8 - out / 2,
+              "v(ready)": np.where(time > ready_at, 1.2, 0.0), **sources(x, y),
+              "v(vdda)": np.full(time.size, 3.3), "v(a)": swing, "v(b)": 3.3 - swing}
+    rawfile.write(folder / "whole.raw", traces)
+    (folder / "cells.spice").write_text(CELLS)
+    (folder / "run.sp").write_text("whole test deck\n.include cells.spice\nxdut vdda 0 a b pair\n")
+
+
+@pytest.mark.parametrize("worst", [0, 8])
+def test_whole_grid_and_stress(monkeypatch, tmp_path, capsys, worst):
+    whole_case(tmp_path, worst=worst)
+    status, figures = run(monkeypatch, tmp_path, capsys, "whole", "--start", "27e-6", "--step", "0.6e-6", "--points", "3")
+    assert status == 0
+    assert figures["ready_us"] == pytest.approx(20.0, abs=0.02)
+    assert figures["prod_err_pct"] > 0.9
+    assert figures["max_vgs_v"] == pytest.approx(3.3)
+    assert figures["max_any_v"] == pytest.approx(3.3)
+
+
+def test_whole_ready_after_grid_fails(monkeypatch, tmp_path, capsys):
+    whole_case(tmp_path, ready_at=28e-6)
+    status, _ = run(monkeypatch, tmp_path, capsys, "whole", "--start", "27e-6", "--step", "0.6e-6", "--points", "3")
+    assert status == 1
