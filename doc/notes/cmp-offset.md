@@ -2,12 +2,20 @@
 
 ## Failure
 
-Six mismatch samples at tt, 27 C (benches/blocks/cmp_mc.sp, seeds 11 to 16) gave offsets of 9.2, -5.2, -1.2, 4.8, -5.6 and -0.4 mV, a sigma of about 5.5 mV against the 2.5 mV target.
+Six mismatch samples at tt, 27 C (the ramp bench of the first cut, seeds 11 to 16) gave offsets of 9.2, -5.2, -1.2, 4.8, -5.6 and -0.4 mV, a sigma of about 5.5 mV against the 2.5 mV target.
 
 ## Cause
 
-With mismatch switched on for one group of devices at a time (seed 11), the input pair alone gave -1.2 mV, the latch (ML1 to ML4) -6.0 mV, the exchange switches -2.0 mV and the output inverters -1.6 mV. Every device except the input pair together gave 14.0 mV. The tail pulls cs to vdda within a nanosecond, so the input pair integrates for a very short time before the latch takes over, and the latch offset is divided by little gain. Doubling the input pair or the latch NMOS area, or lengthening the input pair to 4 um, left the per-seed values nearly unchanged.
+With mismatch switched on for one group of devices at a time (seed 11), the input pair alone gave -1.2 mV, the latch (ML1 to ML4) -6.0 mV, the exchange switches -2.0 mV and the output inverters -1.6 mV. The tail (8/0.4 um, gate at 0 V) pulled cs to vdda within a nanosecond, so the input pair ran at about 1.7 V of overdrive. Its gm/I was then near 1.2 /V, the integration phase gave the latch almost no gain, and the latch offset reached the input nearly undivided. The kit's 3 nm sigma on W and L does not scale with area, so at that overdrive the pair's own beta mismatch added about 2 mV as well. This is why doubling device areas changed little.
 
 ## Fix
 
-Not yet fixed. The decision delay has large margin (3.5 ns at ss, -40 C, 3.0 V against 20 ns), so the next cut will slow the integration phase with a narrow, long tail and give the latch and the exchange switches more area. A preamplifier ahead of the StrongARM is the fallback.
+The tail is now a weak 0.5/1.5 um PMOS. The pair integrates in weak inversion for about 10 ns, so its gm/I is high and the latch offset is divided by the integration gain. What remains is mostly the threshold mismatch of the 16/1 um input pair (about 1.6 mV predicted from the kit's coefficients). The threshold bench (cmp_mc, cmp_mc_ss, cmp_mc_ff, twelve seeds each) gives:
+
+| Corner | Offset sigma | Run |
+|---|---|---|
+| tt, 3.3 V, 27 C | 1.89 mV | cmp_mc, seeds 1 to 12 |
+| ss, 3.0 V, -40 C | 1.74 mV | cmp_mc_ss, seeds 1 to 12 |
+| ff, 3.6 V, 85 C | 2.07 mV | cmp_mc_ff, seeds 1 to 12 |
+
+Four sigma of the comparator (7.0 mV at ss, -40 C) plus four sigma of the OTA (14 mV) is 21 mV, inside the ±26 mV that the trim reaches at ss, -40 C, 3.0 V (design review, review of the first cut, finding F1). The trim step itself is not changed here.
