@@ -29,12 +29,10 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 
-# core with its four children, the schematic that the drawn core is matched against; the
-# estimated wire loads of spice/core.spice stay out, since the layout brings its own
+# core with its four children, the schematic that the drawn core is matched against
 CORE_CHILDREN := $(BUILD)/netlist/ota.spice $(BUILD)/netlist/cmfb.spice $(BUILD)/netlist/quad_in.spice $(BUILD)/netlist/quad_out.spice
 $(BUILD)/netlist/core.spice: $(CORE_CHILDREN) spice/core.spice
-	cat $(CORE_CHILDREN) > $@
-	sed -e '/^xw/d' -e '/^\* WIRE LOADS/d' spice/core.spice >> $@
+	cat $^ > $@
 
 # core drawn by the kit's Magic generators
 layout: $(BUILD)/layout/core.gds

@@ -13,8 +13,10 @@ let x_gate_v = v(xdut.xgp)
 let z_gate_high_v = v(xdut.zgp)
 let z_top_vds_v = v(vdda) - v(xdut.zgp)
 let x_top_vds_v = v(vdda) - v(xdut.xgp)
-let ov_quad_in_v = v(xdut.xgp) - v(vcm) - @n.xdut.xcore.xqi.xm1.nsg13_hv_nmos[vth]
-let ov_quad_out_zhigh_v = v(xdut.zgp) - v(vcm) - @n.xdut.xcore.xqo.xm1.nsg13_hv_nmos[vth]
+* The servo's replicas stand in for the quads' thresholds, since the drawn core's devices
+* carry no schematic names.
+let ov_quad_in_v = v(xdut.xgp) - v(vcm) - @n.xdut.xservo.xm14.nsg13_hv_nmos[vth]
+let ov_quad_out_zhigh_v = v(xdut.zgp) - v(vcm) - @n.xdut.xservo.xm15.nsg13_hv_nmos[vth]
 print x_gate_v z_gate_high_v x_top_vds_v z_top_vds_v ov_quad_in_v ov_quad_out_zhigh_v
 
 * STEPS OF 10 mV: xp AT 2 us, zp AT 3 us, vcm AND EVERY INPUT AT 4 us

@@ -15,7 +15,6 @@ TEMPERATURES = (27, -40, 85)
 DECK = """kerquad offset drift with the trim held from 27 C
 .include {header}
 .include {netlist}
-.include {root}/spice/core.spice
 .include {root}/spice/kerquad.spice
 .param vz=0.5 x_dc=0 x_ac=0 y_dc=0 code=32 x_sine=0 t_step_cm=1 t_step_x=1 t_step_z=1 step_cm=0 step_x=0 step_z=0
 .include {root}/benches/analog.spice

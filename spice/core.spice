@@ -8,11 +8,4 @@ xqo zgp zgm fbm fbp a b vss quad_out
 * AMPLIFIER AND COMMON-MODE LOOP
 xota vdda vss a b outp outm cmc ib_ota en trimp trimm vmid ota
 xcmfb vdda vss fbp fbm vcm cmc ib_cmfb en cmfb
-
-* WIRE LOADS
-xwa a vss cparasitic c=50f
-xwb b vss cparasitic c=50f
-xwop outp vss cparasitic c=100f
-xwom outm vss cparasitic c=100f
-xwcm cmc vss cparasitic c=30f
 .ends core
