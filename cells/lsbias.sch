@@ -529,3 +529,11 @@ C {lab_pin.sym} 1260 3360 0 0 {name=l332 lab=gtop}
 C {lab_pin.sym} 1300 3390 0 1 {name=l333 lab=vss}
 C {lab_pin.sym} 1300 3360 0 1 {name=l334 lab=vss}
 T {wide, gate only reaches vmid - Vt} 1240 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3600 0 0 {name=C11 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3570 0 0 {name=l900 lab=g1}
+C {lab_pin.sym} 1600 3630 0 0 {name=l901 lab=vss}
+T {stack node, no DC path while M84 is off} 1560 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 3600 0 0 {name=C12 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 3570 0 0 {name=l902 lab=g2}
+C {lab_pin.sym} 1920 3630 0 0 {name=l903 lab=vss}
+T {stack node, no DC path while M85 is off} 1880 3660 0 0 0.2 0.2 {}
