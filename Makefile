@@ -1,4 +1,4 @@
-CELLS := bias lsbias ls sw ota cmfb quad_in quad_out dac cmp lsup lsdn
+CELLS := bias lsbias ls lsx sw swy xcal ota cmfb quad_in quad_out dac cmp lsup lsdn
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)

@@ -63,29 +63,44 @@ def whole(args):
     print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
 
 
-def code_at(traces, time, at):
-    bits = [np.interp(at, time, traces[f"v(trim{n})"]) > 0.5 * traces[f"v(trim{n})"].max() for n in range(6)]
+def code_at(traces, time, at, name="trim"):
+    bits = [np.interp(at, time, traces[f"v({name}{n})"]) > 0.5 * traces[f"v({name}{n})"].max() for n in range(6)]
     return sum(int(bit) << n for n, bit in enumerate(bits))
 
 
-def searches(traces, time, strobes, logic_high):
-    """(first code, second code, trial codes) decoded from the strobes of both searches.
+# Bit kept while the output has not crossed the threshold: the offset trim raises the output, the
+# x trim lowers it at +Yref and raises it at -Yref, and the exchanged search inverts the decision.
+SEARCHES = (("trim", False), ("trim", True), ("xdut.xtrim", True), ("xdut.xtrim", False))
 
-    Each search keeps its last trial bit while the output reads below the threshold: the
-    decision is inverted in the second search, whose comparator inputs are exchanged."""
-    if len(strobes) != 12:
-        raise waves.WaveError(f"{len(strobes)} strobes, not the 12 of two 6-bit searches")
-    trials = [code_at(traces, time, at + 50e-9) for at in strobes]
-    decisions = [np.interp(at + 80e-9, time, traces["v(xdut.decision_l)"]) > 0.5 * logic_high for at in strobes]
-    first = trials[5] - int(decisions[5])
-    second = trials[11] - int(not decisions[11])
-    return first, second, trials
+
+def searches(traces, time, strobes, logic_high):
+    """(final codes, trial codes) of the four 6-bit searches, decoded from their strobes: both
+    offset searches, then the x searches at +Yref and -Yref."""
+    if len(strobes) != 6 * len(SEARCHES):
+        raise waves.WaveError(f"{len(strobes)} strobes, not the {6 * len(SEARCHES)} of four 6-bit searches")
+    finals, trials = [], []
+    for n, (name, kept_high) in enumerate(SEARCHES):
+        times = strobes[6 * n:6 * n + 6]
+        codes = [code_at(traces, time, at + 50e-9, name) for at in times]
+        high = np.interp(times[-1] + 80e-9, time, traces["v(xdut.decision_l)"]) > 0.5 * logic_high
+        finals.append(codes[-1] - int(high != kept_high))
+        trials.extend(codes)
+    return finals, trials
+
+
+def rule(first, second):
+    return min((first + second + 2) // 2, 63)
+
+
+def headroom(*codes):
+    return min(min(code, 63 - code) for code in codes)
 
 
 def cal(args):
-    traces = raw.read(folder() / "cal.raw", ["time", "v(outp)", "v(outm)", "v(ready)", "v(en)", "v(xdut.strobe_l)",
-                                            "v(xdut.decision_l)", "v(vdda)", "v(vddd)", "i(vvdda)", "i(vvddd)",
-                                            "v(xp_source)", "v(xm_source)", "v(yp_source)", "v(ym_source)"])
+    names = ["time", "v(outp)", "v(outm)", "v(ready)", "v(en)", "v(xdut.strobe_l)", "v(xdut.decision_l)", "v(vdda)",
+             "v(vddd)", "i(vvdda)", "i(vvddd)", "v(xp_source)", "v(xm_source)", "v(yp_source)", "v(ym_source)"]
+    names += [f"v({name}{n})" for name in ("trim", "xdut.xtrim") for n in range(6)]
+    traces = raw.read(folder() / "cal.raw", names)
     time = traces["time"]
     logic_high = traces["v(vddd)"].max()
     enable = waves.rising(time, traces["v(en)"], 0.5 * traces["v(en)"].max())
@@ -100,15 +115,19 @@ def cal(args):
     show("offset_cal_mv", abs(calibrated) * 1e3)
     show("offset_cal_signed_mv", calibrated * 1e3)
     show("power_mw", waves.mean(time, power, ready + 0.5e-6, ready + 1e-6) * 1e3)
-    applied = code_at(traces, time, ready + 0.5e-6)
-    show("trim_code", applied)
+    show("trim_code", code_at(traces, time, ready + 0.5e-6))
+    show("xtrim_code", code_at(traces, time, ready + 0.5e-6, "xdut.xtrim"))
 
-    # BOTH SEARCHES
-    first, second, trials = searches(traces, time, strobes, logic_high)
+    # ALL FOUR SEARCHES
+    (first, second, positive, negative), trials = searches(traces, time, strobes, logic_high)
     show("search_first_code", first)
     show("search_second_code", second)
-    show("search_rule_code", min((first + second + 2) // 2, 63))
-    show("search_headroom_codes", min(first, second, 63 - first, 63 - second))
+    show("search_rule_code", rule(first, second))
+    show("search_headroom_codes", headroom(first, second))
+    show("xsearch_pos_code", positive)
+    show("xsearch_neg_code", negative)
+    show("xsearch_rule_code", rule(positive, negative))
+    show("xsearch_headroom_codes", headroom(positive, negative))
     for n, (at, trial) in enumerate(zip(strobes, trials)):
         show(f"trial{n + 1}_code", trial)
         show(f"trial{n + 1}_out_mv", waves.mean(time, out, at - 120e-9, at - 20e-9) * 1e3)

@@ -1,9 +1,10 @@
-// Offset calibration sequencer of kerquad: two trim searches with the comparator inputs exchanged, rounded mean applied.
+// Calibration sequencer of kerquad: two output offset searches, then two x offset searches, each pair's rounded mean applied.
 `timescale 1ns / 1ps
 module kerquad_sar #(
     parameter int WAKE = 20,     // core settling before the first search
-    parameter int SETTLE = 6,    // cycles per trial code before its strobe
-    parameter int RELEASE = 10,  // input switches back to signal before ready
+    parameter int SETTLE = 3,    // cycles per trial code before its strobe, offset searches
+    parameter int XSETTLE = 3,   // the same for the x searches, and after each reference change
+    parameter int RELEASE = 8,   // input switches back to signal before ready
     parameter int OK_HOLD = 8    // cycles bias_ok must stay high
 ) (
     input  logic       clk,
@@ -12,16 +13,24 @@ module kerquad_sar #(
     input  logic       bias_ok,
     input  logic       decision,  // comparator: trimmed output above its threshold (swap low)
     output logic [5:0] trim,
+    output logic [5:0] xtrim,
     output logic       core_en,
     output logic       cal,       // input switches to vcm
     output logic       swap,      // comparator inputs exchanged
     output logic       strobe,
+    output logic       ref_pos,   // y reference at +Yref
+    output logic       ref_neg,   // y reference at -Yref
     output logic       ready
 );
 
-  typedef enum logic [2:0] {
-    IDLE, WAKING, TRIAL, DECIDE, EXCHANGE, AVERAGE, RELEASING, DONE
+  typedef enum logic [3:0] {
+    IDLE, WAKING, TRIAL, DECIDE, EXCHANGE, AVERAGE, TURN, RELEASING, DONE
   } state_t;
+
+  // searches in order
+  typedef enum logic [1:0] {
+    OFFSET_STRAIGHT, OFFSET_EXCHANGED, X_POSITIVE, X_NEGATIVE
+  } search_t;
 
   localparam int COUNT_BITS = 6;
 
@@ -50,32 +59,53 @@ module kerquad_sar #(
   assign ok_held = ok_count >= OK_HOLD[3:0];
 
   // SEQUENCE
-  state_t                  state;
-  logic [COUNT_BITS-1:0]   count;
-  logic [2:0]              bit_index;
-  logic [5:0]              code, first_code;
-  logic                    second;
-  logic [7:0]              sum;
-  logic                    below;
+  state_t                state;
+  search_t               search;
+  logic [COUNT_BITS-1:0] count;
+  logic [2:0]            bit_index;
+  logic [5:0]            code, xcode, first_code;
+  logic [5:0]            active;
+  logic [7:0]            sum;
+  logic                  keep;
+  logic                  x_phase;
+  logic [COUNT_BITS-1:0] settle_last;
 
-  assign sum   = {2'b0, first_code} + {2'b0, code} + 8'd2;
-  // the search keeps a bit while the trimmed output is below the threshold
-  assign below = second ? decision : !decision;
+  assign x_phase     = search == X_POSITIVE || search == X_NEGATIVE;
+  assign active      = x_phase ? xcode : code;
+  assign settle_last = x_phase ? COUNT_BITS'(XSETTLE - 1) : COUNT_BITS'(SETTLE - 1);
+  assign sum         = {2'b0, first_code} + {2'b0, active} + 8'd2;
+
+  // A search keeps a bit while the output has not crossed the threshold. The offset trim raises
+  // the output, the x trim lowers it at +Yref and raises it at -Yref, and the decision is
+  // inverted while the comparator inputs are exchanged.
+  always_comb
+    case (search)
+      OFFSET_STRAIGHT:  keep = !decision;
+      OFFSET_EXCHANGED: keep = decision;
+      X_POSITIVE:       keep = decision;
+      default:          keep = !decision;
+    endcase
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= IDLE;
+      search     <= OFFSET_STRAIGHT;
       count      <= '0;
       bit_index  <= 3'd5;
       code       <= 6'd32;
+      xcode      <= 6'd32;
       first_code <= '0;
-      second     <= 1'b0;
+      ref_pos    <= 1'b0;
+      ref_neg    <= 1'b0;
     end else if (!enabled || !biased) begin
-      state      <= IDLE;
-      count      <= '0;
-      bit_index  <= 3'd5;
-      code       <= 6'd32;
-      second     <= 1'b0;
+      state     <= IDLE;
+      search    <= OFFSET_STRAIGHT;
+      count     <= '0;
+      bit_index <= 3'd5;
+      code      <= 6'd32;
+      xcode     <= 6'd32;
+      ref_pos   <= 1'b0;
+      ref_neg   <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -92,7 +122,7 @@ module kerquad_sar #(
           end else if (count < WAKE - 1) count <= count + 1'b1;
 
         TRIAL:
-          if (count == SETTLE - 1) begin
+          if (count == settle_last) begin
             state <= DECIDE;
             count <= '0;
           end else count <= count + 1'b1;
@@ -100,23 +130,38 @@ module kerquad_sar #(
         // decision is taken at the edge that ends the strobe cycle
         DECIDE: begin
           logic [5:0] kept;
-          kept = below ? code : code & ~(6'd1 << bit_index);
-          if (bit_index == 3'd0) begin
-            if (!second) begin
-              first_code <= kept;
-              code       <= 6'd32;
-              second     <= 1'b1;
-              state      <= EXCHANGE;
-            end else begin
-              code  <= kept;
-              state <= AVERAGE;
-            end
-            count <= '0;
-          end else begin
-            code      <= kept | (6'd1 << (bit_index - 1'b1));
+          kept = keep ? active : active & ~(6'd1 << bit_index);
+          count <= '0;
+          if (bit_index != 3'd0) begin
+            if (x_phase) xcode <= kept | (6'd1 << (bit_index - 1'b1));
+            else code <= kept | (6'd1 << (bit_index - 1'b1));
             bit_index <= bit_index - 1'b1;
             state     <= TRIAL;
-          end
+          end else
+            case (search)
+              OFFSET_STRAIGHT: begin
+                first_code <= kept;
+                code       <= 6'd32;
+                search     <= OFFSET_EXCHANGED;
+                state      <= EXCHANGE;
+              end
+              OFFSET_EXCHANGED: begin
+                code  <= kept;
+                state <= AVERAGE;
+              end
+              X_POSITIVE: begin
+                first_code <= kept;
+                xcode      <= 6'd32;
+                search     <= X_NEGATIVE;
+                ref_pos    <= 1'b0;
+                ref_neg    <= 1'b1;
+                state      <= TURN;
+              end
+              default: begin
+                xcode <= kept;
+                state <= AVERAGE;
+              end
+            endcase
         end
 
         EXCHANGE:
@@ -127,10 +172,26 @@ module kerquad_sar #(
           end else count <= count + 1'b1;
 
         AVERAGE: begin
-          code  <= sum[7] ? 6'd63 : sum[6:1];
-          state <= RELEASING;
           count <= '0;
+          if (!x_phase) begin
+            code    <= sum[7] ? 6'd63 : sum[6:1];
+            search  <= X_POSITIVE;
+            ref_pos <= 1'b1;
+            state   <= TURN;
+          end else begin
+            xcode   <= sum[7] ? 6'd63 : sum[6:1];
+            ref_neg <= 1'b0;
+            state   <= RELEASING;
+          end
         end
+
+        // the reference settles, with the x trim at mid code
+        TURN:
+          if (count == XSETTLE - 1) begin
+            state     <= TRIAL;
+            count     <= '0;
+            bit_index <= 3'd5;
+          end else count <= count + 1'b1;
 
         RELEASING:
           if (count == RELEASE - 1) state <= DONE;
@@ -143,7 +204,8 @@ module kerquad_sar #(
     end
 
   // OUTPUTS
-  assign trim = code;
+  assign trim  = code;
+  assign xtrim = xcode;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -155,8 +217,8 @@ module kerquad_sar #(
     end else begin
       core_en <= enabled && biased && state != IDLE;
       cal     <= !(state == RELEASING || state == DONE);
-      swap    <= second && state != RELEASING && state != DONE;
-      strobe  <= state == TRIAL && count == SETTLE - 1;
+      swap    <= search == OFFSET_EXCHANGED;
+      strobe  <= state == TRIAL && count == settle_last;
       ready   <= state == DONE;
     end
 

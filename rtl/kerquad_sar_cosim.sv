@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module kerquad_sar_cosim (
     input  logic [4:0]  in_bits,   // {decision, bias_ok, en, rst_n, clk}
-    output logic [10:0] out_bits   // {ready, strobe, swap, cal, core_en, trim[5:0]}
+    output logic [18:0] out_bits   // {ref_neg, ref_pos, xtrim[5:0], ready, strobe, swap, cal, core_en, trim[5:0]}
 );
   kerquad_sar sar (
       .clk     (in_bits[0]),
@@ -15,6 +15,9 @@ module kerquad_sar_cosim (
       .cal     (out_bits[7]),
       .swap    (out_bits[8]),
       .strobe  (out_bits[9]),
-      .ready   (out_bits[10])
+      .ready   (out_bits[10]),
+      .xtrim   (out_bits[16:11]),
+      .ref_pos (out_bits[17]),
+      .ref_neg (out_bits[18])
   );
 endmodule
