@@ -16,7 +16,7 @@ C {ipin.sym} -400 -80 0 0 {name=p8 lab=en}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=trimp}
 C {iopin.sym} -400 0 0 0 {name=p10 lab=trimm}
 C {ipin.sym} -400 40 0 0 {name=p11 lab=vmid}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MB1 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=p12 lab=ib}
 C {lab_pin.sym} -20 -200 0 0 {name=p13 lab=ib}
 C {lab_pin.sym} 20 -170 0 0 {name=p14 lab=nbs}
@@ -28,12 +28,12 @@ C {lab_pin.sym} -20 0 0 0 {name=p17 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=p18 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=p19 lab=vss}
 T {enable switch, 8 mV drop} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p20 lab=nc1}
 C {lab_pin.sym} 180 0 0 0 {name=p21 lab=ib}
 C {lab_pin.sym} 220 30 0 0 {name=p22 lab=nbs}
 C {lab_pin.sym} 220 0 0 0 {name=p23 lab=vss}
-T {5 uA into the PMOS diode} 140 50 0 0 0.2 0.2 {}
+T {5 uA into the PMOS diode, small so its channel charge cannot lift nc1 at enable} 140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MB5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=p24 lab=vbp}
 C {lab_pin.sym} 180 -200 0 0 {name=p25 lab=vmid}

@@ -19,9 +19,9 @@ array set size {
     ota.MN2     {60 2 12}
     ota.MN3     {40 1 4}
     ota.MN4     {40 1 4}
-    ota.MB1     {8 4 2}
+    ota.MB1     {4 2 1}
     ota.MB3     {10 1 1}
-    ota.MB4     {4 4 1}
+    ota.MB4     {2 2 1}
     ota.MB5     {4 1 1}
     ota.MB6     {1.6 5 1}
     ota.MD2     {1 1 1}
