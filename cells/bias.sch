@@ -39,11 +39,11 @@ C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=enb}
 C {lab_pin.sym} 1300 0 0 1 {name=l14 lab=vmid}
 T {keeps M40 gate-drain under 3.3 V} 1240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M43 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=enb}
+C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=enr}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=en}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=vss}
-T {en receiver, minimum size} 1560 60 0 0 0.2 0.2 {}
+T {en receiver, minimum size, slowed by R7} 1560 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l19 lab=vgn}
 C {lab_pin.sym} -20 240 0 0 {name=l20 lab=vgn}
@@ -82,8 +82,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=M6 l=1u w=20u ng=1 m=1 model=sg13
 C {lab_pin.sym} 20 450 0 1 {name=l41 lab=n1c}
 C {lab_pin.sym} -20 480 0 0 {name=l42 lab=vmid}
 C {lab_pin.sym} 20 510 0 1 {name=l43 lab=vgn}
-C {lab_pin.sym} 20 480 0 1 {name=l44 lab=vdda}
-T {vmid cascode keeps M5 under 3.3 V} -40 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 480 0 1 {name=l44 lab=n1c}
+T {vmid cascode, body at source} -40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 480 0 0 {name=M7 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 450 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 300 480 0 0 {name=l46 lab=vmid}
@@ -94,8 +94,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 640 480 0 0 {name=M8 l=0.5u w=10u ng=1 m=1 model=
 C {lab_pin.sym} 660 450 0 1 {name=l49 lab=nsu}
 C {lab_pin.sym} 620 480 0 0 {name=l50 lab=vmid}
 C {lab_pin.sym} 660 510 0 1 {name=l51 lab=su}
-C {lab_pin.sym} 660 480 0 1 {name=l52 lab=vdda}
-T {vmid stack for R6} 600 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 480 0 1 {name=l52 lab=nsu}
+T {vmid stack, body at source} 600 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=M9 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 1 {name=l53 lab=su}
 C {lab_pin.sym} 940 480 0 0 {name=l54 lab=vgn}
@@ -170,8 +170,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 960 960 0 0 {name=M26 l=1u w=10u ng=1 m=1 model=s
 C {lab_pin.sym} 980 930 0 1 {name=l99 lab=nbc}
 C {lab_pin.sym} 940 960 0 0 {name=l100 lab=vmid}
 C {lab_pin.sym} 980 990 0 1 {name=l101 lab=nd1}
-C {lab_pin.sym} 980 960 0 1 {name=l102 lab=vdda}
-T {vmid cascode for R6} 920 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 960 0 1 {name=l102 lab=nbc}
+T {vmid cascode, body at source} 920 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 960 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 930 0 1 {name=l103 lab=nd1}
 C {lab_pin.sym} 1260 960 0 0 {name=l104 lab=enb}
@@ -224,8 +224,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=M71 l=1u w=20u ng=1 m=1 model=sg
 C {lab_pin.sym} 20 1410 0 1 {name=l135 lab=no_ptat}
 C {lab_pin.sym} -20 1440 0 0 {name=l136 lab=vmid}
 C {lab_pin.sym} 20 1470 0 1 {name=l137 lab=ib_ptat}
-C {lab_pin.sym} 20 1440 0 1 {name=l138 lab=vdda}
-T {vmid cascode, also R6} -40 1500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1440 0 1 {name=l138 lab=no_ptat}
+T {vmid cascode, body at source} -40 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1440 0 0 {name=M72 l=4u w=6.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1410 0 1 {name=l139 lab=vdda}
 C {lab_pin.sym} 300 1440 0 0 {name=l140 lab=vgp}
@@ -242,8 +242,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 960 1440 0 0 {name=M74 l=1u w=20u ng=1 m=1 model=
 C {lab_pin.sym} 980 1410 0 1 {name=l147 lab=no_servo}
 C {lab_pin.sym} 940 1440 0 0 {name=l148 lab=vmid}
 C {lab_pin.sym} 980 1470 0 1 {name=l149 lab=ib_servo}
-C {lab_pin.sym} 980 1440 0 1 {name=l150 lab=vdda}
-T {vmid cascode, also R6} 920 1500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 1440 0 1 {name=l150 lab=no_servo}
+T {vmid cascode, body at source} 920 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1440 0 0 {name=M75 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1410 0 1 {name=l151 lab=vdda}
 C {lab_pin.sym} 1260 1440 0 0 {name=l152 lab=vgp}
@@ -322,3 +322,11 @@ C {lab_pin.sym} 1580 1920 0 0 {name=l198 lab=ncl}
 C {lab_pin.sym} 1620 1950 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 1620 1920 0 1 {name=l200 lab=vss}
 T {wide, gate only reaches vmid - Vt} 1560 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2160 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2130 0 0 {name=l201 lab=vdda}
+C {lab_pin.sym} 0 2190 0 0 {name=l202 lab=nsu}
+T {holds nsu to vdda on a dead-start ramp} -40 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 320 2160 0 0 {name=R7 w=0.5e-6 l=68e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2130 0 0 {name=l203 lab=enb}
+C {lab_pin.sym} 320 2190 0 0 {name=l204 lab=enr}
+T {slow enb fall, so the off switches release gently} 280 2220 0 0 0.2 0.2 {}

@@ -30,11 +30,11 @@ C {lab_pin.sym} 340 30 0 1 {name=l7 lab=enb}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vmid}
 T {keeps M1 gate-drain under 3.3 V} 280 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=enb}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=enr}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-T {en receiver, minimum size} 600 60 0 0 0.2 0.2 {}
+T {en receiver, minimum size, slowed by R5} 600 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=en}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=vmid}
@@ -259,8 +259,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=M121 l=1u w=5u ng=1 m=1 model=sg
 C {lab_pin.sym} 20 1650 0 1 {name=l155 lab=nvx}
 C {lab_pin.sym} -20 1680 0 0 {name=l156 lab=vmid}
 C {lab_pin.sym} 20 1710 0 1 {name=l157 lab=vbnx}
-C {lab_pin.sym} 20 1680 0 1 {name=l158 lab=vdda}
-T {vmid stack for R6} -40 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1680 0 1 {name=l158 lab=nvx}
+T {vmid stack, body at source} -40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 1680 0 0 {name=M111 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1650 0 1 {name=l159 lab=vbnx}
 C {lab_pin.sym} 300 1680 0 0 {name=l160 lab=vbnx}
@@ -399,8 +399,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 2640 0 0 {name=M151 l=1u w=5u ng=1 m=1 model=sg
 C {lab_pin.sym} 20 2610 0 1 {name=l247 lab=nvz}
 C {lab_pin.sym} -20 2640 0 0 {name=l248 lab=vmid}
 C {lab_pin.sym} 20 2670 0 1 {name=l249 lab=vbnz}
-C {lab_pin.sym} 20 2640 0 1 {name=l250 lab=vdda}
-T {vmid stack for R6} -40 2700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2640 0 1 {name=l250 lab=nvz}
+T {vmid stack, body at source} -40 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 2640 0 0 {name=M141 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2610 0 1 {name=l251 lab=vbnz}
 C {lab_pin.sym} 300 2640 0 0 {name=l252 lab=vbnz}
@@ -529,3 +529,7 @@ C {lab_pin.sym} 1260 3360 0 0 {name=l332 lab=gtop}
 C {lab_pin.sym} 1300 3390 0 1 {name=l333 lab=vss}
 C {lab_pin.sym} 1300 3360 0 1 {name=l334 lab=vss}
 T {wide, gate only reaches vmid - Vt} 1240 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 3600 0 0 {name=R5 w=0.5e-6 l=68e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3570 0 0 {name=l335 lab=enb}
+C {lab_pin.sym} 0 3630 0 0 {name=l336 lab=enr}
+T {slow enb fall, so the off switches release gently} -40 3660 0 0 0.2 0.2 {}
