@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l14 lab=vss}
 T {vmid cascode, pull-down sees under vmid} -60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M7 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l15 lab=n1}
-C {lab_pin.sym} -20 400 0 0 {name=l16 lab=inb}
+C {lab_pin.sym} -20 400 0 0 {name=l16 lab=g1}
 C {lab_pin.sym} 20 430 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l18 lab=vss}
 T {wide, only vddd of gate drive at ss} -60 450 0 0 0.2 0.2 {}
@@ -58,7 +58,27 @@ C {lab_pin.sym} 420 200 0 0 {name=l30 lab=vss}
 T {vmid cascode, pull-down sees under vmid} 340 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M8 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l31 lab=n2}
-C {lab_pin.sym} 380 400 0 0 {name=l32 lab=in}
+C {lab_pin.sym} 380 400 0 0 {name=l32 lab=g2}
 C {lab_pin.sym} 420 430 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 420 400 0 0 {name=l34 lab=vss}
 T {wide, only vddd of gate drive at ss} 340 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 600 0 0 {name=R1 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 570 0 0 {name=l35 lab=inb}
+C {lab_pin.sym} -200 630 0 0 {name=l36 lab=g1}
+T {about 1.5 ns on the gate, so the channel empties to vss} -260 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 600 0 0 {name=R2 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 570 0 0 {name=l37 lab=in}
+C {lab_pin.sym} 200 630 0 0 {name=l38 lab=g2}
+T {matches R1} 140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M9 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l39 lab=n1}
+C {lab_pin.sym} -20 600 0 0 {name=l40 lab=g2}
+C {lab_pin.sym} 20 630 0 0 {name=l41 lab=n1}
+C {lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
+T {dummy, takes back the charge M7 leaves on n1} -60 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M10 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l43 lab=n2}
+C {lab_pin.sym} 380 600 0 0 {name=l44 lab=g1}
+C {lab_pin.sym} 420 630 0 0 {name=l45 lab=n2}
+C {lab_pin.sym} 420 600 0 0 {name=l46 lab=vss}
+T {dummy, takes back the charge M8 leaves on n2} 340 650 0 0 0.2 0.2 {}
