@@ -65,7 +65,7 @@ T {wide, only vddd of gate drive at ss} 340 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -200 600 0 0 {name=R1 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 570 0 0 {name=l35 lab=inb}
 C {lab_pin.sym} -200 630 0 0 {name=l36 lab=g1}
-T {about 1.5 ns on the gate, so the channel empties to vss} -260 660 0 0 0.2 0.2 {}
+T {110 kOhm, 4 ns gate edges, so the channel empties to vss} -260 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 600 0 0 {name=R2 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l37 lab=in}
 C {lab_pin.sym} 200 630 0 0 {name=l38 lab=g2}
