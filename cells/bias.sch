@@ -202,12 +202,12 @@ C {lab_pin.sym} 620 1200 0 0 {name=l120 lab=vmid}
 C {lab_pin.sym} 660 1230 0 1 {name=l121 lab=ib_cmfb}
 C {lab_pin.sym} 660 1200 0 1 {name=l122 lab=vdda}
 T {vmid cascode, also R6} 600 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=M66 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=M66 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 1 {name=l123 lab=vdda}
-C {lab_pin.sym} 940 1200 0 0 {name=l124 lab=vgp}
+C {lab_pin.sym} 940 1200 0 0 {name=l124 lab=vga}
 C {lab_pin.sym} 980 1230 0 1 {name=l125 lab=no_dac}
 C {lab_pin.sym} 980 1200 0 1 {name=l126 lab=vdda}
-T {1 x core, 5 uA} 920 1260 0 0 0.2 0.2 {}
+T {1 x Vgs/R, falls with temperature like the trim load} 920 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1200 0 0 {name=M68 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 1 {name=l127 lab=no_dac}
 C {lab_pin.sym} 1260 1200 0 0 {name=l128 lab=vmid}

@@ -6,7 +6,7 @@ kerquad dac, code sweep, DNL and INL at tt, -40, 27 and 85 C
 
 .param vdd=3.3
 .param vddd=1.2
-.param vo=0.4
+.param vo=0.42
 .param tc=500n
 
 * SUPPLIES
@@ -17,11 +17,11 @@ rmid2 vmid 0 1Meg
 xcmid vmid 0 cap_cmim w=30u l=30u m=1
 
 * REFERENCE
-* 5 uA from a PMOS mirror like the bias block's output, on its own supply
+* 3.2 uA, the bias block's Vgs/R current at tt and 27 C, from a PMOS mirror on its own supply
 vbias vbias 0 {vdd}
-iref xref 0 5u
-xmr1 xref xref vbias vbias sg13_hv_pmos w=4u l=4u ng=1 m=1
-xmr2 ib xref vbias vbias sg13_hv_pmos w=4u l=4u ng=1 m=1
+iref xref 0 3.2u
+xmr1 xref xref vbias vbias sg13_hv_pmos w=10u l=4u ng=1 m=1
+xmr2 ib xref vbias vbias sg13_hv_pmos w=10u l=4u ng=1 m=1
 
 * CODE COUNTER
 * code k is applied from k*tc to (k+1)*tc, en drops after code 63
@@ -41,7 +41,7 @@ rd5 s5 d5 100
 ren sen en 100
 
 * OUTPUTS
-* held at the folding node level, the 0 V sources sense the currents
+* held at the folding node level of the whole chain at tt and 27 C, the 0 V sources sense the currents
 vout hold 0 {vo}
 vsp hold outp 0
 vsm hold outm 0
@@ -121,7 +121,7 @@ foreach t 27 -40 85
   echo "dac_vdda_on_ua = $&p"
   let p = -ioff*1e6
   echo "dac_vdda_off_ua = $&p"
-  let p = -iboff*1e6-5
+  let p = -iboff*1e6-3.2
   echo "dac_ib_off_ua = $&p"
   let p = ioutoff*1e9
   echo "dac_out_off_na = $&p"
