@@ -24,24 +24,24 @@ C {lab_pin.sym} -820 400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} -780 430 0 1 {name=l3 lab=ns}
 C {lab_pin.sym} -780 400 0 1 {name=l4 lab=vss}
 T {diode for ib_dac, long L for matching} -860 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 400 0 0 {name=M2 l=5u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 400 0 0 {name=M2 l=5u w=4.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 370 0 1 {name=l5 lab=pd}
 C {lab_pin.sym} -620 400 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} -580 430 0 1 {name=l7 lab=ns}
 C {lab_pin.sym} -580 400 0 1 {name=l8 lab=vss}
-T {0.36 x ib_dac, sets the 0.28 uA unit} -660 450 0 0 0.2 0.2 {}
+T {1.03 x ib_dac, 12 units of 0.28 uA} -660 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 600 0 0 {name=M3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 570 0 1 {name=l9 lab=ns}
 C {lab_pin.sym} -720 600 0 0 {name=l10 lab=en}
 C {lab_pin.sym} -680 630 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -680 600 0 1 {name=l12 lab=vss}
 T {enable, common source keeps the ratio} -760 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 0 0 0 {name=MD[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 0 0 0 {name=M4 l=10u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -30 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} -620 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} -580 30 0 1 {name=l15 lab=pd}
 C {lab_pin.sym} -580 0 0 1 {name=l16 lab=vdda}
-T {4 units as the diode, ratio exact} -660 50 0 0 0.2 0.2 {}
+T {12 unit fingers, pd settles in 1.2 us} -660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -800 0 0 0 {name=M5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} -820 0 0 0 {name=l18 lab=en}
