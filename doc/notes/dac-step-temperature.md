@@ -16,12 +16,12 @@ The output step is 2·I_u/(G_L + gm·β), the unit current over the conductance 
 
 ## Fix
 
-ib_dac is now a copy of the Vgs/R current vga (M66 at 10/4 um on vga, 3.2 µA at tt, 27 C). That current falls by 1.21 times from -40 to 85 C at tt, which cancels most of the fall in conductance, and it follows the rppd value like gm does. The unit was raised to 0.28 µA (M2 at 1.44/5 um into a diode of four units) to put the largest step just under 2.0 mV. The same benches now give the steps below, and the range at code 0 and 63 is 31.5 steps (±42.8 mV at ss, -40 C).
+ib_dac is now a copy of the Vgs/R current vga (M66 at 10/4 um on vga, 3.2 µA at tt, 27 C). That current falls by 1.21 times from -40 to 85 C at tt, which cancels most of the fall in conductance, and it follows the rppd value like gm does. The unit was raised to 0.28 µA (M2 at 4.1/5 um into a diode of twelve unit fingers) to put the largest step near 1.86 mV. The same benches now give the steps below. The output at code 0 and 63 is 31.5 steps from zero, ±42.7 mV at ss, -40 C, and the 31 to 32 carry is 0.996 to 0.999 of a step everywhere.
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt, 3.3 V | 1.573 mV | 1.679 mV | 1.708 mV |
-| ss, 3.0 V | 1.360 mV | 1.705 mV | 1.876 mV |
-| ff, 3.6 V | 1.419 mV | 1.517 mV | 1.539 mV |
+| tt, 3.3 V | 1.568 mV | 1.669 mV | 1.693 mV |
+| ss, 3.0 V | 1.356 mV | 1.694 mV | 1.859 mV |
+| ff, 3.6 V | 1.416 mV | 1.510 mV | 1.527 mV |
 
-The remaining spread (1.38 times) comes mostly from ss. There the Vgs/R loop of the bias leaves regulation at -40 and 27 C. In an operating-point run of the bias alone with diode loads (ss, 3.0 V, wcs resistors), M22, the vmid cascode above the follower M21, left nq2 within 1 mV of nx (0.603 and 0.602 V at -40 C), so M21 sat in triode and M20 carried 0.10 µA instead of about 3 µA. vga is then set by vmid minus the Vgs of M22, and it stays flat at ss (2.82, 2.93 and 2.81 µA at -40, 27 and 85 C) instead of falling with temperature. The same run with the gate of M22 tied to vdda gave 3.38, 3.10 and 2.81 µA. Scaled from the measured steps, that would put the ss, -40 C step near 1.63 mV. The whole chain was not run with that change.
+The remaining spread (1.37 times) comes mostly from ss. There the Vgs/R loop of the bias leaves regulation at -40 and 27 C. In an operating-point run of the bias alone with diode loads (ss, 3.0 V, wcs resistors), M22, the vmid cascode above the follower M21, left nq2 within 1 mV of nx (0.603 and 0.602 V at -40 C), so M21 sat in triode and M20 carried 0.10 µA instead of about 3 µA. vga is then set by vmid minus the Vgs of M22, and it stays flat at ss (2.82, 2.93 and 2.81 µA at -40, 27 and 85 C) instead of falling with temperature. The same run with the gate of M22 tied to vdda gave 3.38, 3.10 and 2.81 µA. Scaled from the measured steps, that would put the ss, -40 C step near 1.63 mV. The whole chain was not run with that change.
