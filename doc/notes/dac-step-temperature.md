@@ -16,7 +16,7 @@ The output step is 2·I_u/(G_L + gm·β), the unit current over the conductance 
 
 ## Fix
 
-ib_dac is now a copy of the Vgs/R current vga (M66 at 10/4 um on vga, 3.2 µA at tt, 27 C). That current falls by 1.21 times from -40 to 85 C at tt, which cancels most of the fall in conductance, and it follows the rppd value like gm does. The unit was raised to 0.28 µA (M2 at 4.1/5 um into a diode of twelve unit fingers) to put the largest step near 1.86 mV. The same benches now give the steps below. The output at code 0 and 63 is 31.5 steps from zero, ±42.7 mV at ss, -40 C, and the 31 to 32 carry is 0.996 to 0.999 of a step everywhere.
+ib_dac is now a copy of the Vgs/R current vga (M66 at 10/4 um on vga, 3.2 µA at tt, 27 C). That current falls by 1.21 times from -40 to 85 C at tt, which cancels most of the fall in conductance, and it follows the rppd value like gm does. The unit was raised to 0.28 µA (M2 at 4.1/5 um into a diode of twelve unit fingers) to put the largest step near 1.86 mV. The same benches now give the steps below. The output at code 0 and 63 is 31.5 steps from zero, ±42.7 mV at ss, -40 C, and the 31 to 32 carry is 0.996 to 0.999 of a step everywhere. The static deck trims to within half a step, so the larger cold step raised static_err at ss_cold, -40 C from 0.95 %FS (sign-off run of commit 8961fbf) to 1.07 %FS (static bench, ss_cold, schematic), still inside the specification's 2 %FS.
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
