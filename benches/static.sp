@@ -10,5 +10,5 @@ vjoinm fbm outm 0
 
 .control
 dc vxd -0.25 0.25 0.0625 vyd -0.25 0.25 0.0625
-write static.raw v(outp) v(outm) v(xp_source) v(xm_source) v(yp_source) v(ym_source) v(xdut.trimp) v(xdut.trimm)
+write static.raw v(outp) v(outm) v(xp_source) v(xm_source) v(yp_source) v(ym_source) v(xdut.xblocks.trimp) v(xdut.xblocks.trimm)
 .endc

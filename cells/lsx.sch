@@ -35,7 +35,7 @@ C {lab_pin.sym} -20 240 0 0 {name=l14 lab=nd}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=l16 lab=vss}
 T {shunt feedback, takes the rest} -40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 210 0 0 {name=l17 lab=nd}
 C {lab_pin.sym} 320 270 0 0 {name=l18 lab=out}
-T {loop compensation} 280 300 0 0 0.2 0.2 {}
+T {compensation, 0.8 pF for the trim sink on nd} 280 300 0 0 0.2 0.2 {}

@@ -157,7 +157,7 @@ def cal(args):
 # SIGNAL PATH
 
 def static(args, name="static.raw", headroom=True):
-    folding_nodes = ["v(xdut.trimp)", "v(xdut.trimm)"] if headroom else []
+    folding_nodes = ["v(xdut.xblocks.trimp)", "v(xdut.xblocks.trimm)"] if headroom else []
     traces = raw.read(folder() / name, ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
                                         "v(yp_source)", "v(ym_source)"] + folding_nodes)
     xs = differential(traces, "v(xp_source)", "v(xm_source)")
@@ -167,8 +167,8 @@ def static(args, name="static.raw", headroom=True):
         raise product.FitError(f"the grid holds {xs.size} points, not {args.points ** 2}")
     show_fit("err_pct", xs, ys, outs)
     if headroom:
-        folding = np.minimum(traces["v(xdut.trimp)"], traces["v(xdut.trimm)"])
-        cascode = np.minimum(traces["v(outp)"] - traces["v(xdut.trimp)"], traces["v(outm)"] - traces["v(xdut.trimm)"])
+        folding = np.minimum(traces["v(xdut.xblocks.trimp)"], traces["v(xdut.xblocks.trimm)"])
+        cascode = np.minimum(traces["v(outp)"] - traces["v(xdut.xblocks.trimp)"], traces["v(outm)"] - traces["v(xdut.xblocks.trimm)"])
         show("sink_vds_min_mv", np.min(folding) * 1e3)
         show("cascode_vds_min_mv", np.min(cascode) * 1e3)
 

@@ -83,32 +83,63 @@ xxdac vdda vss ib_xtrim core_en_h x0_h x1_h x2_h x3_h x4_h x5_h xtrimp xtrimm vm
 xcore vdda vss vcm xgp xgm yps yms zgp zgm outp outm fbp fbm ib_ota ib_cmfb core_en_h trimp trimm vmid core
 xdac vdda vss ib_dac core_en_h t0_h t1_h t2_h t3_h t4_h t5_h trimp trimm vmid dac
 xcmp vdda vss outp outm swap_h strobe_h decision_h vmid cmp
+* ESTIMATED WIRE LOADS, ABOUT 0.1 fF PER um OF ROUTE
+xw_xps xps vss cparasitic c=30f
+xw_xms xms vss cparasitic c=30f
+xw_yps yps vss cparasitic c=30f
+xw_yms yms vss cparasitic c=30f
+xw_xgp xgp vss cparasitic c=50f
+xw_xgm xgm vss cparasitic c=50f
+xw_zgp zgp vss cparasitic c=50f
+xw_zgm zgm vss cparasitic c=50f
+xw_ndxp ndxp vss cparasitic c=30f
+xw_ndxm ndxm vss cparasitic c=30f
+xw_refp refp vss cparasitic c=30f
+xw_refm refm vss cparasitic c=30f
+xw_vbpx vbpx vss cparasitic c=100f
+xw_vbnx vbnx vss cparasitic c=100f
+xw_vbpz vbpz vss cparasitic c=100f
+xw_vbnz vbnz vss cparasitic c=100f
+xw_ib_ota ib_ota vss cparasitic c=50f
+xw_ib_cmfb ib_cmfb vss cparasitic c=50f
+xw_ib_dac ib_dac vss cparasitic c=50f
+xw_ib_servo ib_servo vss cparasitic c=50f
+xw_ib_ptat ib_ptat vss cparasitic c=50f
+xw_ib_xtrim ib_xtrim vss cparasitic c=50f
+xw_iok iok vss cparasitic c=30f
+xw_trimp trimp vss cparasitic c=50f
+xw_trimm trimm vss cparasitic c=50f
+xw_xtrimp xtrimp vss cparasitic c=30f
+xw_xtrimm xtrimm vss cparasitic c=30f
+xw_vmid vmid vss cparasitic c=100f
+xw_bias_en_h bias_en_h vss cparasitic c=30f
+xw_core_en_h core_en_h vss cparasitic c=50f
+xw_cal_h cal_h vss cparasitic c=50f
+xw_swap_h swap_h vss cparasitic c=30f
+xw_strobe_h strobe_h vss cparasitic c=30f
+xw_t0_h t0_h vss cparasitic c=30f
+xw_t1_h t1_h vss cparasitic c=30f
+xw_t2_h t2_h vss cparasitic c=30f
+xw_t3_h t3_h vss cparasitic c=30f
+xw_t4_h t4_h vss cparasitic c=30f
+xw_t5_h t5_h vss cparasitic c=30f
+xw_x0_h x0_h vss cparasitic c=30f
+xw_x1_h x1_h vss cparasitic c=30f
+xw_x2_h x2_h vss cparasitic c=30f
+xw_x3_h x3_h vss cparasitic c=30f
+xw_x4_h x4_h vss cparasitic c=30f
+xw_x5_h x5_h vss cparasitic c=30f
+xw_pos_h pos_h vss cparasitic c=30f
+xw_neg_h neg_h vss cparasitic c=30f
+xw_decision_h decision_h vss cparasitic c=30f
+xw_servo_ok servo_ok vss cparasitic c=30f
 .ends kerquad_blocks
 
 * The same blocks with the x trim held at its zero code 32 and the y reference off, for the
-* benches that set the offset trim themselves. The netlist is repeated rather than wrapped so that
-* those benches keep their node names.
+* benches that set the offset trim themselves.
 .subckt kerquad_analog vdda vss vcm xp xm yp ym zp zm outp outm fbp fbm bias_en_h core_en_h cal_h
 + swap_h strobe_h t0_h t1_h t2_h t3_h t4_h t5_h decision_h servo_ok vmid
-
-* BIAS AND SHIFT SERVO
-xbias vdda vss bias_en_h ib_ota ib_cmfb ib_dac ib_servo ib_ptat iok vmid bias
-xservo vdda vss bias_en_h vcm ib_servo ib_ptat iok vbpx vbnx vbpz vbnz servo_ok vmid lsbias
-
-* INPUT SWITCHES AND FOLLOWERS
-xswx vdda vss xp xm xps xms vcm cal_h vmid sw
-xswy vdda vss yp ym yps yms refp refm cal_h vmid swy
-xlsxp vdda vss xps xgp vbpx vbnx ndxp lsx
-xlsxm vdda vss xms xgm vbpx vbnx ndxm lsx
-xlszp vdda vss zp zgp vbpz vbnz ls
-xlszm vdda vss zm zgm vbpz vbnz ls
-
-* X TRIM AND Y REFERENCE
-xxcal vdda vss vcm vbpx vbnx vss vss refp refm ib_xtrim xtrimp xtrimm ndxp ndxm xcal
-xxdac vdda vss ib_xtrim core_en_h vss vss vss vss vss vdda xtrimp xtrimm vmid dac
-
-* CORE AND CALIBRATION
-xcore vdda vss vcm xgp xgm yps yms zgp zgm outp outm fbp fbm ib_ota ib_cmfb core_en_h trimp trimm vmid core
-xdac vdda vss ib_dac core_en_h t0_h t1_h t2_h t3_h t4_h t5_h trimp trimm vmid dac
-xcmp vdda vss outp outm swap_h strobe_h decision_h vmid cmp
+xblocks vdda vss vcm xp xm yp ym zp zm outp outm fbp fbm bias_en_h core_en_h cal_h
++ swap_h strobe_h t0_h t1_h t2_h t3_h t4_h t5_h decision_h servo_ok vmid vss vss vss vss vss vdda
++ vss vss kerquad_blocks
 .ends kerquad_analog

@@ -41,7 +41,7 @@ def test_static_error_and_headroom(monkeypatch, tmp_path, capsys, worst):
     trimp = np.full(81, 0.45)
     trimp[40] = 0.38
     traces = {"v(outp)": 0.8 + out / 2, "v(outm)": 0.8 - out / 2, **sources(x, y),
-              "v(xdut.trimp)": trimp, "v(xdut.trimm)": np.full(81, 0.47)}
+              "v(xdut.xblocks.trimp)": trimp, "v(xdut.xblocks.trimm)": np.full(81, 0.47)}
     rawfile.write(tmp_path / "static.raw", traces, plot="DC transfer characteristic")
     status, figures = run(monkeypatch, tmp_path, capsys, "static", "--points", "9")
     assert status == 0
@@ -58,7 +58,7 @@ def test_static_wrong_grid_size_fails(monkeypatch, tmp_path, capsys):
     x, y = grid()
     out = 4.0 * x * y
     traces = {"v(outp)": 0.8 + out / 2, "v(outm)": 0.8 - out / 2, **sources(x, y),
-              "v(xdut.trimp)": np.full(81, 0.45), "v(xdut.trimm)": np.full(81, 0.45)}
+              "v(xdut.xblocks.trimp)": np.full(81, 0.45), "v(xdut.xblocks.trimm)": np.full(81, 0.45)}
     rawfile.write(tmp_path / "static.raw", {name: values[:72] for name, values in traces.items()})
     status, _ = run(monkeypatch, tmp_path, capsys, "static", "--points", "9")
     assert status == 1

@@ -5,6 +5,9 @@ kerquad x-equivalent offset: sensitivity to each x-path device's threshold
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/lsbias.spice
 .include ../../build/netlist/ls.spice
+.include ../../build/netlist/lsx.spice
+.include ../../build/netlist/swy.spice
+.include ../../build/netlist/xcal.spice
 .include ../../build/netlist/sw.spice
 .include ../../build/netlist/ota.spice
 .include ../../build/netlist/cmfb.spice
@@ -31,7 +34,7 @@ set base = $&base_mv
 echo "base $base"
 
 * THRESHOLD SENSITIVITY, ONE DEVICE AT A TIME
-foreach dev n.xdut.xlsxp.xm1.nsg13_hv_pmos n.xdut.xlsxm.xm1.nsg13_hv_pmos n.xdut.xlsxp.xm2.nsg13_hv_pmos n.xdut.xlsxp.xm3.nsg13_hv_nmos n.xdut.xlsxm.xm3.nsg13_hv_nmos n.xdut.xlsxp.xm4.nsg13_hv_nmos n.xdut.xcore.xqi.xm1.nsg13_hv_nmos n.xdut.xcore.xqi.xm2.nsg13_hv_nmos n.xdut.xcore.xqi.xm3.nsg13_hv_nmos n.xdut.xcore.xqi.xm4.nsg13_hv_nmos
+foreach dev n.xdut.xblocks.xlsxp.xm1.nsg13_hv_pmos n.xdut.xblocks.xlsxm.xm1.nsg13_hv_pmos n.xdut.xblocks.xlsxp.xm2.nsg13_hv_pmos n.xdut.xblocks.xlsxp.xm3.nsg13_hv_nmos n.xdut.xblocks.xlsxm.xm3.nsg13_hv_nmos n.xdut.xblocks.xlsxp.xm4.nsg13_hv_nmos n.xdut.xblocks.xcore.xqi.xm1.nsg13_hv_nmos n.xdut.xblocks.xcore.xqi.xm2.nsg13_hv_nmos n.xdut.xblocks.xcore.xqi.xm3.nsg13_hv_nmos n.xdut.xblocks.xcore.xqi.xm4.nsg13_hv_nmos
   alter $dev delvto = 0.001
   dc vyd -0.25 0.25 0.5
   let out = v(outp) - v(outm)
