@@ -156,8 +156,8 @@ def cal(args):
 
 # SIGNAL PATH
 
-def static(args, name="static.raw", headroom=True):
-    folding_nodes = ["v(xdut.xblocks.trimp)", "v(xdut.xblocks.trimm)"] if headroom else []
+def static(args, name="static.raw", stack=True):
+    folding_nodes = ["v(xdut.xblocks.trimp)", "v(xdut.xblocks.trimm)"] if stack else []
     traces = raw.read(folder() / name, ["v(outp)", "v(outm)", "v(xp_source)", "v(xm_source)",
                                         "v(yp_source)", "v(ym_source)"] + folding_nodes)
     xs = differential(traces, "v(xp_source)", "v(xm_source)")
@@ -166,7 +166,7 @@ def static(args, name="static.raw", headroom=True):
     if xs.size != args.points ** 2:
         raise product.FitError(f"the grid holds {xs.size} points, not {args.points ** 2}")
     show_fit("err_pct", xs, ys, outs)
-    if headroom:
+    if stack:
         folding = np.minimum(traces["v(xdut.xblocks.trimp)"], traces["v(xdut.xblocks.trimm)"])
         cascode = np.minimum(traces["v(outp)"] - traces["v(xdut.xblocks.trimp)"], traces["v(outm)"] - traces["v(xdut.xblocks.trimm)"])
         show("sink_vds_min_mv", np.min(folding) * 1e3)
@@ -174,7 +174,7 @@ def static(args, name="static.raw", headroom=True):
 
 
 def core(args):
-    static(args, "core.raw", headroom=False)
+    static(args, "core.raw", stack=False)
 
 
 def bw(args):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kerquad import post, product
+from kerquad import post, product, raw
 
 from . import rawfile
 
@@ -192,4 +192,82 @@ def test_whole_grid_and_stress(monkeypatch, tmp_path, capsys, worst):
 def test_whole_ready_after_grid_fails(monkeypatch, tmp_path, capsys):
     whole_case(tmp_path, ready_at=28e-6)
     status, _ = run(monkeypatch, tmp_path, capsys, "whole", "--start", "27e-6", "--step", "0.6e-6", "--points", "3")
+    assert status == 1
+
+
+# CALIBRATION AND THE GRID AFTER IT
+
+def cal_case(folder, worst=0):
+    start, dwell = 29e-6, 0.6e-6
+    time = np.arange(0, start + 81 * dwell + 1e-9, 10e-9)
+    strobes = [15e-6 + k * 0.5e-6 for k in range(24)]
+    # last trial code and decision of each search: offset straight, offset exchanged, x at +Yref, x at -Yref
+    last = [(37, True), (28, False), (41, True), (20, False)]
+    trim = np.full(time.size, 32)
+    xtrim = np.full(time.size, 32)
+    decision = np.zeros(time.size)
+    for n, (code, high) in enumerate(last):
+        at = strobes[6 * n + 5]
+        inside = (time >= at - 0.2e-6) & (time < at + 0.3e-6)
+        (trim if n < 2 else xtrim)[inside] = code
+        decision[inside] = 1.2 if high else 0.0
+    trim[time >= 27.3e-6] = 33
+    xtrim[time >= 27.3e-6] = 31
+    strobe = np.zeros(time.size)
+    for at in strobes:
+        strobe[(time >= at) & (time < at + 100e-9)] = 1.2
+    out = np.zeros(time.size)
+    out[(time >= 13.5e-6) & (time < strobes[0])] = 5e-3
+    out[(time >= strobes[0]) & (time < 27.3e-6)] = 20e-3
+    out[(time >= 27.3e-6) & (time < start)] = -0.8e-3
+    levels = np.linspace(-FS, FS, 9)
+    x = np.zeros(time.size)
+    y = np.zeros(time.size)
+    for n in range(81):
+        # each point follows its step by one 10 ns edge, as the bench's sources do
+        inside = (time >= start + n * dwell + 10e-9) & (time < start + (n + 1) * dwell + 10e-9)
+        row = n // 9
+        x[inside] = levels[n % 9] if row % 2 == 0 else levels[8 - n % 9]
+        y[inside] = levels[row]
+        out[inside] = 4.0 * x[inside] * y[inside] + (2.5e-3 if n == worst else 0.0)
+    traces = {"time": time, "v(outp)": 0.8 + out / 2, "v(outm)": 0.8 - out / 2,
+              "v(ready)": np.where(time >= 27.3e-6, 1.2, 0.0), "v(en)": np.where(time >= 13.5e-6, 1.2, 0.0),
+              "v(xdut.strobe_l)": strobe, "v(xdut.decision_l)": decision,
+              "v(vdda)": np.full(time.size, 3.3), "v(vddd)": np.full(time.size, 1.2),
+              "i(vvdda)": np.full(time.size, -400e-6), "i(vvddd)": np.full(time.size, -1e-6), **sources(x, y)}
+    for n in range(6):
+        traces[f"v(trim{n})"] = 1.2 * ((trim >> n) & 1)
+        traces[f"v(xdut.xtrim{n})"] = 1.2 * ((xtrim >> n) & 1)
+    rawfile.write(folder / "cal.raw", traces)
+
+
+@pytest.mark.parametrize("worst", [0, 80])
+def test_cal_known_answers(monkeypatch, tmp_path, capsys, worst):
+    cal_case(tmp_path, worst=worst)
+    status, figures = run(monkeypatch, tmp_path, capsys, "cal", "--grid-start", "29e-6", "--dwell", "0.6e-6")
+    assert status == 0
+    assert figures["t_cal_us"] == pytest.approx(13.8, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.3212, rel=1e-4)
+    assert figures["offset_raw_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["offset_cal_signed_mv"] == pytest.approx(-0.8, rel=1e-3)
+    assert figures["trim_code"] == 33
+    assert figures["xtrim_code"] == 31
+    # a high decision drops the last bit of the straight search and keeps it in the exchanged one
+    assert figures["search_first_code"] == 36
+    assert figures["search_second_code"] == 27
+    assert figures["search_headroom_codes"] == 27
+    assert figures["xsearch_pos_code"] == 41
+    assert figures["xsearch_neg_code"] == 20
+    assert figures["xsearch_headroom_codes"] == 20
+    assert figures["grid_err_pct"] > 0.9
+    assert figures["grid_settle_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_cal_with_a_missing_strobe_fails(monkeypatch, tmp_path, capsys):
+    cal_case(tmp_path)
+    traces = {name: values.copy() for name, values in raw.read(tmp_path / "cal.raw").items()}
+    strobe = traces["v(xdut.strobe_l)"]
+    strobe[(traces["time"] >= 15e-6) & (traces["time"] < 15.2e-6)] = 0.0
+    rawfile.write(tmp_path / "cal.raw", traces)
+    status, _ = run(monkeypatch, tmp_path, capsys, "cal", "--grid-start", "29e-6", "--dwell", "0.6e-6")
     assert status == 1
