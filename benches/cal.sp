@@ -1,7 +1,7 @@
 kerquad whole circuit: calibration at enable with the bias already started, then a 9 by 9 grid
 .include ../spice/core.spice
 .include ../spice/kerquad.spice
-.param vz=0.5 t_bias=600n t_en=13.5u t_clock=12.5u
+.param vz=0.5 t_bias=600n t_en=13.5u t_clock=12.5u clock_cycles=165
 .include macro.spice
 
 * INPUTS AT COMMON MODE, THEN THE GRID AT THE CODE THE SAR KEPT
@@ -13,6 +13,6 @@ option xtrtol=3
 save v(outp) v(outm) v(ready) v(en) v(xdut.strobe_l) v(xdut.decision_l) v(vdda) v(vddd) i(vvdda) i(vvddd)
 + v(xp_source) v(xm_source) v(yp_source) v(ym_source) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.xtrim5) v(xdut.xtrim4) v(xdut.xtrim3) v(xdut.xtrim2) v(xdut.xtrim1) v(xdut.xtrim0)
-tran 20n 77.6u uic
+tran 20n 86.1u uic
 write cal.raw
 .endc

@@ -19,7 +19,9 @@ ryp yp_source yp 100
 rym ym_source ym 100
 
 * LOGIC THROUGH 100 Ohm WITH 1 ns EDGES
-vclk clk_source 0 pulse(0 {vddd} {t_clock} 1n 1n 49n 100n)
+* The clock stops after clock_cycles, once calibration is done. It reaches only the SAR's bridge,
+* and its edges would set the time step of the static grid.
+vclk clk_source 0 pulse(0 {vddd} {t_clock} 1n 1n 49n 100n {clock_cycles})
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 200n 0 201n {vddd})
 rrst rst_source rst_n 100

@@ -1,7 +1,7 @@
 kerquad whole circuit: bias_en and en rise together, calibration, then a 3 by 3 DC grid
 .include ../spice/core.spice
 .include ../spice/kerquad.spice
-.param vz=0.5 t_bias=1u t_en=1u t_clock=0
+.param vz=0.5 t_bias=1u t_en=1u t_clock=0 clock_cycles=265
 .include macro.spice
 
 * GRID, x FASTEST, ONE POINT EVERY 600 ns FROM 27 us

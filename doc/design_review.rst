@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before circuit work, and a second reading of the plan added three cases
-(C1 to C3). Each finding is kept here with the test or run that covers it. A run named as still to
-come has not been made, and its row stays on ``signoff/pending`` until it has.
+(C1 to C3). The first cut was then reviewed by reading its netlists, benches and waveforms and by
+planting mutations in its measurement code (F1 to F10). Each finding is kept here with the test or
+run that covers it. A run named as still to come has not been made, and its row stays on
+``signoff/pending`` until it has.
 
 .. list-table::
    :header-rows: 1
@@ -52,10 +54,10 @@ come has not been made, and its row stays on ``signoff/pending`` until it has.
    * - R6
      - Rail-to-rail hv devices see 3.6 V at ff_hot, above the kit's 3.3 V rating.
      - moderate
-     - Rail-to-rail parts stack a device biased at vmid.
-     - The ``whole`` bench scans every hv device, 20 ns before each clock edge, and prints the
-       largest |Vgs|, |Vds| and |Vgd|. The finding is still open: gates driven by 0/vdda logic see
-       the full vdda.
+     - Rule revised: the kit rates the devices for a 3.3 V supply, and 3.6 V is that supply with its
+       10 % tolerance, so no device may exceed 3.63 V between any two terminals, body included.
+     - The ``whole`` bench scans every device's six terminal pairs at every native time point
+       (rows ``rating`` at every corner and ``rating_cold_high`` at ss_cold, 3.6 V). See F4.
    * - R7
      - Half of the largest DAC step was larger than the offset line of the static budget.
      - moderate
@@ -92,6 +94,76 @@ come has not been made, and its row stays on ``signoff/pending`` until it has.
    * - C3
      - Static error is budgeted and judged without mismatch, which can take it past 2 %.
      - serious
-     - Budget the x-shifter and quad mismatch and the full trim residual.
-     - Still open, listed as ``mismatch_static`` on ``signoff/pending``: the static grid has no
-       mismatch samples yet.
+     - The cal bench steps the grid after calibration on every mismatch sample; see F2 and F7.
+     - ``static_mismatch``.
+   * - F1
+     - The trim range at ss, -40 C was only ±26 mV (0.82 mV a step), short of the OTA's and
+       comparator's offsets at four sigma.
+     - serious
+     - ib_dac comes from the bias's Vgs/R current, so the step is 1.36 to 1.86 mV at every corner
+       and temperature (±42.7 mV at ss, -40 C, benches ``trim_step_*``). The comparator's offset
+       fell from about 5.5 to 1.7 to 2.1 mV sigma (``cmp_mc*``, 12 seeds).
+     - Row ``search_headroom`` (both offset searches at least 2 codes from either end, 10 samples
+       a corner); the cal bench also prints the x searches' headroom. A run with an offset placed
+       near each end of the range is still to come.
+   * - F2
+     - The static row trimmed with an exact comparator and no mismatch.
+     - serious
+     - The cal bench steps a serpentine 9 by 9 grid after ready, at the code the SAR kept, in the
+       same run and mismatch sample.
+     - ``static_mismatch`` (10 samples a corner), printed with gain_k and the output at x = 0 for
+       y = ±FS.
+   * - F3
+     - The OTA's NMOS output cascode left saturation at full-scale output at 3.0 V and 85 C.
+     - moderate
+     - Cascodes MN3 and MN4 at 40/1 µm and vbn lowered (MB6 at 1.6/5 µm).
+     - Rows ``cascode_headroom`` and ``sink_headroom`` from the static grid at ss and ff, 85 C,
+       3.0 V.
+   * - F4
+     - The comparator's latch and two servo devices passed 3.63 V, and the stress scan could not
+       see it.
+     - moderate
+     - The scan reads native time points and the body. The comparator, up shifters, bias, servo
+       and OTA enable were changed (notes ``cmp-stress`` and ``rating-*``).
+     - Rows ``rating`` and ``rating_cold_high``. Still open by a few millivolts, listed on
+       ``signoff/pending``.
+   * - F5
+     - Mutations of the measurement code left its tests green.
+     - serious
+     - Known-answer tests on raw files written at test time for every post command, worst cases in
+       either position, the stress scan by device and pair, and a raw reader that checks the data
+       size and finiteness.
+     - ``make test``.
+   * - F6
+     - Minor findings: quad triode margin, A and B sag, THD periods, servo overshoot at a crossing,
+       vdda-level bench controls, the replica's width, stale documents.
+     - minor
+     - Replica M14 at quad_in's 10.2 µm; documents brought up to date; the remaining items are
+       listed on ``signoff/pending`` or left to the THD and model work.
+     - Row ``ls_stability_low_supply``; note on bench controls through the up shifters.
+   * - F7
+     - An x-equivalent offset of up to 10 mV multiplied y, and calibration at x = y = 0 could not
+       see it (grid error up to 4.79 %FS on mismatch samples).
+     - serious
+     - Sizing could not reach it without breaking the followers (note ``ls-xoffset-sizing``). The
+       x offset is trimmed at calibration with y at ±Yref from an on-chip reference (note
+       ``xtrim-design``).
+     - ``static_mismatch``; block bench ``xeq_share`` prints each device's share.
+   * - F8
+     - The calibration left two to three steps, because the strobe's kick through the exchange
+       switches did not cancel between orientations.
+     - serious
+     - Weak tail in the StrongARM, so the pair integrates near weak inversion and the kick settles
+       before the decision; the uncancelled part is 0.04 to 0.07 mV sigma (``cmp_mc*``).
+     - ``offset_cal`` with its samples.
+   * - F9
+     - A device saw 3.87 V at ss_cold with vdda at 3.6 V.
+     - moderate
+     - As F4.
+     - Row ``rating_cold_high``.
+   * - F10
+     - The gain does not follow 1/vz exactly (k·vz of 1.945, 2.040 and 2.114 V at vz = 0.4, 0.5
+       and 0.6 V at tt).
+     - minor
+     - No limit applies, since vz is fixed at 0.5 V. The datasheet states the gain input's range.
+     - None.

@@ -131,7 +131,7 @@ def cal(args):
     for n, (at, trial) in enumerate(zip(strobes, trials)):
         show(f"trial{n + 1}_code", trial)
         show(f"trial{n + 1}_out_mv", waves.mean(time, out, at - 120e-9, at - 20e-9) * 1e3)
-    if ready + 1e-6 > args.grid_start:
+    if ready + 1e-6 > args.grid_start - args.dwell:
         raise waves.WaveError(f"ready rose at {ready * 1e6:.2f} us, too late for the grid at {args.grid_start * 1e6:.2f} us")
 
     # GRID AT THE KEPT CODE
@@ -237,8 +237,8 @@ def main(argv=None):
     grid.add_argument("--points", type=int, default=3)
     grid.add_argument("--window", type=float, default=300e-9)
     calibration = commands.add_parser("cal")
-    calibration.add_argument("--grid-start", type=float, default=29e-6)
-    calibration.add_argument("--dwell", type=float, default=0.6e-6)
+    calibration.add_argument("--grid-start", type=float, default=29.3e-6)
+    calibration.add_argument("--dwell", type=float, default=0.7e-6)
     calibration.add_argument("--points", type=int, default=9)
     calibration.add_argument("--window", type=float, default=100e-9)
     commands.add_parser("static").add_argument("--points", type=int, default=9)
