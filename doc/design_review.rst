@@ -66,9 +66,11 @@ run that covers it. A run named as still to come has not been made, and its row 
    * - R8
      - CI would miss its time aim on 2 cores.
      - moderate
-     - CPU budgets per bench, cal runs end 1 µs after ready, drift uses a DC search.
-     - CPU time per bench, recorded in the README. cal, whole, startup and drift are over their
-       lines and stand on ``signoff/pending``; the whole sign-off took 702 s on 8 cores.
+     - CPU budgets per bench, a DC search in the drift bench, and a bench clock that stops once
+       calibration is done.
+     - CPU time per bench, recorded in the README. The drawn core, the x trim and the unit-instance
+       DAC took a cal run to 6.5 CPU minutes at tt; the sign-off of commit e6cf85f took 53 minutes
+       on 8 cores, and ``cpu_time`` stands on ``signoff/pending``.
    * - R9
      - The CMFB loop had no budget.
      - moderate

@@ -2,76 +2,99 @@
 
 kerquad is a self-calibrating four-quadrant analog multiplier macro on IHP SG13G2. It computes
 vo = G·vx·vy/vz with two long-channel sg13_hv NMOS quads in triode around a fully differential
-folded-cascode OTA, and it nulls its own output offset at every enable. It is the nonlinear
-element of a continuous-time co-processor, where it closes PID and small ODE loops without an ADC
-in the path. The analog supply is 3.0 to 3.6 V on sg13_hv devices, the calibration logic runs at
-1.2 V on sg13g2_stdcell, and the temperature range is -40 to 85 C.
+folded-cascode OTA, and it nulls its own output offset and its x-input offset at every enable. It
+is the nonlinear element of a continuous-time co-processor, where it closes PID and small ODE
+loops without an ADC in the path. The analog supply is 3.0 to 3.6 V on sg13_hv devices, the
+calibration logic runs at 1.2 V on sg13g2_stdcell, and the temperature range is -40 to 85 C.
 
 ```
- xp,xm --[sw]--[ls x]--+             +------------------- core -------------------+
-                       |             |  quad_in --a,b--> ota + cmfb --> outp,outm --+--> 10 pF each
- yp,ym --[sw]----------+------------>|     ^ a,b <-- quad_out <-- fbp,fbm <---------+
- zp,zm ---------[ls z]-------------->|  folding nodes <-- dac (6 bit) <-- trim      |
- vcm ------------------------------->+--------------------------------------------+
+ xp,xm --[sw]--[lsx x]--+             +----------------- core (drawn) -----------------+
+          x trim -> nd -+             |  quad_in --a,b--> ota + cmfb --> outp,outm ----+--> 10 pF each
+ yp,ym --[swy]---------+------------->|     ^ a,b <-- quad_out <-- fbp,fbm <-----------+
+   +-- y reference (xcal) in the x phase                                               |
+ zp,zm ---------[ls z]--------------->|  folding nodes <-- dac (6 bit) <-- trim        |
+ vcm -------------------------------->+------------------------------------------------+
  bias (constant-gm, rppd, start-up, absolute current threshold) --> currents to every block
- lsbias (shift servo, in-regulation flag) --> follower currents of ls x and ls z
- outp,outm --[exchange]--> cmp --> lsdn --> SAR (1.2 V) --> lsup --> trim, cal, swap, strobe, core_en
+ lsbias (shift servo, in-regulation flag) --> follower currents of the x and z followers
+ outp,outm --[exchange]--> cmp --> lsdn --> SAR (1.2 V) --> lsup --> trims, cal, swap, strobe,
+                                                                     reference, core_en
 ```
 
 Full-scale inputs are 250 mV differential on x and y, and with vz = 0.5 V they give 250 mV
 differential at the output. At enable the SAR waits for bias_ok, shorts the x and y inputs to
-vcm, searches the 6-bit trim code twice with the comparator inputs exchanged, applies
-floor((c1 + c2 + 2)/2) and releases the inputs. The design notes are in `doc/`, the review
-findings in `doc/design_review.rst` and the design failures met so far in `doc/notes/`.
+vcm, and searches the 6-bit offset trim twice with the comparator inputs exchanged. It then drives
+y to +Yref and -Yref from an on-chip reference with x still at vcm and searches a 6-bit x trim at
+each. Each pair of codes is combined as floor((c1 + c2 + 2)/2), and the inputs are released 138
+cycles (13.8 µs) after en. The core (OTA, CMFB and both quads) is drawn in Magic and every bench
+simulates its extracted netlist. The design notes are in `doc/`, the review findings in
+`doc/design_review.rst` and the design failures met so far in `doc/notes/`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by
-`signoff run signoff/kerquad.toml` from `.ci/run` on a clean clone of commit 8961fbf with an
-empty HOME (verdict SIGNOFF OPEN, 702 s for the benches on 8 cores), at the corners
-tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C). The worst value over
-the corners, temperatures and mismatch samples that the row asks for is given.
+Every figure below was printed by `signoff run signoff/kerquad.toml` from `.ci/run` on a clean
+clone of commit e6cf85f with an empty HOME (SIGNOFF OPEN for kerquad, SIGNOFF PASS for core, 53
+minutes for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff,
+3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads) with the other
+blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
+schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
+for is given, and the project's own rows follow the locked ones.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt (3 by 3 grid, whole circuit) | ≤ 2 %FS | 0.331 %FS | tt | met |
-| function | ≤ 2 %FS | 0.404 %FS | ff_hot | met |
-| offset_cal (10 mismatch samples a corner) | ≤ 4 mV | 2.32 mV | tt, sample 8 | met |
-| offset_raw, beside it | reported | 12.7 mV | ff_hot | stretch, printed |
-| t_cal | ≤ 15 µs | 12.40 µs | every corner | met |
-| power | ≤ 1.5 mW | 1.283 mW | tt | met |
-| static_err (9 by 9 grid) | ≤ 2 %FS | 0.953 %FS | ss_cold, -40 C | met |
-| bw_x | ≥ 1 MHz | 2.13 MHz | ss_cold, 85 C | met |
-| pm_dm | ≥ 55 deg | 79.4 deg | ff_hot, 85 C | met |
-| pm_cm | ≥ 55 deg | 81.1 deg | ff_hot, -40 C | met |
-| dr | ≥ 60 dB | 60.78 dB | ss_cold, 85 C | met |
-| ls_stability | ≤ 10 % | 8.17 % | ff_hot, 85 C | met |
-| bias_startup | 1 | 1 | every corner | met |
-| thd | ≤ -46 dBc | -52.7 dBc | ss_cold | stretch, met |
-| drift (5 mismatch samples) | ≤ 2 mV | 1.88 mV | tt, sample 2 | stretch, met |
-| model_agreement | ≤ 0.3 %FS | none | | open, no model yet |
-| logic_bench, logic_reset, flow rows | | none | | open, not built yet |
+| function_tt | ≤ 2 %FS | 0.8073 %FS | tt | met |
+| function | ≤ 2 %FS | 1.21 %FS | ff_hot | met |
+| offset_cal | ≤ 4 mV | 1.356 mV | tt sample 9 | met |
+| offset_raw | reported | 6.964 mV | ff_hot sample 7 | reported |
+| t_cal | ≤ 15 µs | 13.8 µs | tt | met |
+| power | ≤ 1.5 mW | 1.36 mW | tt | met |
+| static_err | ≤ 2 %FS | 1.07 %FS | ss_cold temp=-40 | met |
+| static_mismatch | ≤ 2 %FS | 1.579 %FS | ff_hot sample 2 | met |
+| bw_x | ≥ 1 MHz | 1.717 MHz | ss_cold temp=85 | met |
+| pm_dm | ≥ 55 deg | 85.4 deg | ff_hot temp=85 | met |
+| pm_cm | ≥ 55 deg | 80.36 deg | ff_hot temp=-40 | met |
+| dr | ≥ 60 dB | 60.83 dB | ss_cold temp=85 | met |
+| ls_stability | ≤ 10 % | 5.027 % | ff_hot temp=85 | met |
+| bias_startup | ≥ 1 | 1 | ff_hot | met |
+| model_agreement | ≤ 0.3 %FS | none |  | open, not built |
+| logic_bench | ≤ 0 | none |  | open, not built |
+| logic_reset | ≤ 0 | none |  | open, not built |
+| flow_setup_slow | ≥ 0 ns | none |  | open, not built |
+| flow_hold_slow | ≥ 0 ns | none |  | open, not built |
+| flow_setup_fast | ≥ 0 ns | none |  | open, not built |
+| flow_hold_fast | ≥ 0 ns | none |  | open, not built |
+| flow_route | ≤ 0 | none |  | open, not built |
+| thd | ≤ -46 dBc | -53.24 dBc | ss_cold | stretch, met |
+| drift | ≤ 2 mV | 0.2687 mV | tt sample 4 | stretch, met |
+| *project's own* | | | | |
+| search_headroom | ≥ 2 codes | 25 codes | ff_hot sample 7 | met |
+| rating | ≤ 3.63 V | 3.626 V | ff_hot | met |
+| rating_cold_high | ≤ 3.63 V | 3.632 V | ss_cold vdd=3.6 | missed, pending |
+| cascode_headroom | ≥ 250 mV | 258.7 mV | ff_hot temp=85 vdd=3.0 | met |
+| sink_headroom | ≥ 350 mV | 378.4 mV | ss_cold temp=85 vdd=3.0 | met |
+| bw_x_low_supply | ≥ 1 MHz | 1.717 MHz | ss_cold temp=85 vdd=3.0 | met |
+| static_err_low_supply | ≤ 2 %FS | 0.9187 %FS | ss_cold temp=85 vdd=3.0 | met |
+| ls_stability_low_supply | ≤ 10 % | 4.79 % | ff_hot temp=85 vdd=3.0 | met |
 
-The best-fit gain of the whole bench gives 253.8 mV at full scale at tt, 247.1 mV at ss_cold and
-262.6 mV at ff_hot. The static grid error stays under 1 %FS at every corner and temperature.
+signoff/core.toml judges the drawn core alone: zero DRC errors, an LVS match, capacitance-only
+extraction and core_static met (0.59, 0.77 and 0.50 %FS at tt, ss_cold and ff_hot), and its
+planted fault (the output quad's gates exchanged in the layout script) fails lvs.
 
-The datasheet in `doc/datasheet.md` lists the figures per corner. The plots in `doc/img/` are
-made by `make plots` (`scripts/plots.py`) from a `signoff sim` run of the static and cal benches
-at tt.
+The datasheet in `doc/datasheet.md` lists the figures per corner. The plots `doc/img/static_tt.png`
+and `doc/img/calibration_tt.png` are from the first cut (commit 8961fbf, schematic, before the x
+trim) and have not been remade; `doc/img/core_layout.png` is drawn from the current GDS by
+`scripts/layout_png.py`.
 
 ## Open items
 
-The first cut calibrates and multiplies at every corner on the schematic, and every locked
-transistor row is met. What is not built yet or not met is listed in `signoff/pending`:
+What is not built yet or not met is listed in `signoff/pending`:
 
 - the Python error and noise model, its model bench and its 200 mismatch draws
-- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow
-- the core layout and its configuration of kind analog
-- the four planted faults
-- the 3.3 V device rating of review finding R6 (0/vdda logic puts the full supply across gates)
-- mismatch in the static grid (case C3) and the comparator offset (5.5 mV sigma against 2.5 mV)
-- the crossing runs of the block benches, the planned CPU time of four benches, and estimated
-  wire loads on the nets between blocks
+- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the three
+  planted faults that go with the model, the bias start-up and the logic
+- the device rating at the crossing ss, -40 C, 3.6 V, missed by 2 mV on a DAC bit inverter
+- the block benches' crossing runs, a cal run with an offset placed near each end of the trim
+  range, and DC benches whose controls come through the up shifters
+- the CPU time of the benches, which grew with the drawn core, the x trim and the unit-instance DAC
 
 ## Sign-off
 
@@ -101,24 +124,25 @@ The machine must have ngspice 45 with OSDI and XSPICE, Icarus Verilog, xschem an
 
 ## CPU time
 
-CPU time of one ngspice run of each bench at tt, measured with `/usr/bin/time` on the decks that
-`signoff sim ... --corner tt` wrote (user time, one thread). The CPU budget of each bench is
-given beside it, and the misses are on `signoff/pending`.
+User time of `signoff sim signoff/kerquad.toml BENCH --corner tt -j 1` (one thread, post script
+included), divided by the number of runs it made. They were measured while other simulations
+shared the eight cores, so they read high. The budgets are the plan's.
 
 | Bench | Rows | CPU per run | Budget |
 |---|---|---|---|
-| whole | function_tt, function | 97 s | 90 s |
-| cal | offset_cal, offset_raw, t_cal, power | 69 s | 45 s |
-| static | static_err | 15 s | 20 s |
-| bw | bw_x | 3 s | 5 s |
-| stb | pm_dm, pm_cm | 6 s | 10 s |
-| noise | dr | 7 s | 10 s |
-| ls | ls_stability | 10 s | 10 s |
-| startup | bias_startup | 172 s | 30 s |
-| thd | thd | 14 s | 60 s |
-| drift | drift | 19 s | 10 s |
+| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom | 385 s at tt, about 645 s at ss_cold | 150 s |
+| whole | function_tt, function, rating, rating_cold_high | 393 s | 90 s |
+| static | static_err and its crossing rows | 70 s | 20 s |
+| bw | bw_x, bw_x_low_supply | 11 s | 5 s |
+| stb | pm_dm, pm_cm | 33 s | 10 s |
+| noise | dr | 27 s | 10 s |
+| ls | ls_stability, ls_stability_low_supply | 37 s | 10 s |
+| startup | bias_startup | 204 s, before the rating fixes | 30 s |
+| thd | thd | 70 s | 60 s |
 
-The whole sign-off took 702 s on 8 cores.
+The cal figure at ss_cold is the mean of eleven runs (118 CPU minutes, `signoff sim ... cal
+--corner ss_cold --samples 10`). The main bench, whole, takes about six and a half minutes at tt.
+The whole of CI took 53 minutes.
 
 ## Layout of the tree
 
@@ -126,6 +150,8 @@ The whole sign-off took 702 s on 8 cores.
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted by `make netlists` |
 | `spice/` | the levels above: `core.spice` and `kerquad.spice` |
+| `layout/` | the Magic script that draws the core, run by `make layout` |
+| `scripts/` | generators of bench inputs and pictures, and the datasheet table |
 | `rtl/` | the SAR in SystemVerilog and its co-simulation shell |
 | `benches/` | sign-off benches; `benches/blocks/` holds the block benches |
 | `kerquad/` | measurement code used by the benches' post scripts |

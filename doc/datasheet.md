@@ -3,8 +3,9 @@
 kerquad multiplies two differential voltages and divides by a third, vo = G·vx·vy/vz, with two
 sg13_hv NMOS quads in triode around a folded-cascode OTA. At every enable it shorts its x and y
 inputs to vcm and trims the OTA's folding nodes with a 6-bit current DAC until the output offset
-is nulled. Every figure here is from the schematic, with estimated wire loads, since no block is
-drawn yet.
+is nulled, then trims the x followers until the x-input offset is nulled. The core (OTA, CMFB and
+both quads) is drawn, and every figure here comes from benches that simulate its extracted netlist
+with the other blocks as schematics carrying estimated wire loads.
 
 ## Ports
 
@@ -23,52 +24,84 @@ drawn yet.
 | bias_en | input | vddd | starts the bias generator and the shift servo |
 | en | input | vddd | powers the core and starts calibration |
 | ready | output | vddd | calibration done, output valid |
-| trim5 to trim0 | output | vddd | trim code readback |
+| trim5 to trim0 | output | vddd | offset trim code readback |
 
 ## Operation
 
 bias_en starts the constant-gm bias and the shift servo. bias_ok is high once the bias current
 has passed an absolute threshold (60 to 65 % of its nominal value) and both servo loops are in
-regulation. After en the SAR waits until bias_ok has been high for 8 cycles, then runs 124 cycles
-of 100 ns: 2 to synchronise, 20 to wake the core, two searches of 42 with the comparator inputs
-exchanged between them, 2 to average and 10 to release the input switches. ready then rises, and
-it falls again if en or bias_ok drops.
+regulation. After en the SAR waits until bias_ok has been high for 8 cycles and then runs the
+calibration below. ready then rises, and it falls again if en or bias_ok drops.
 
-| Quantity | Value at tt |
+| Phase | Cycles at 10 MHz |
 |---|---|
-| trim step | 1.6 mV (DAC unit 0.22 µA) |
-| trim range | ±50 mV |
-| enable to ready, bias started | 12.40 µs |
-| en of lsbias to ok | 5.8 µs at tt, 27 C, and 9.1 µs at ss, -40 C, 3.0 V (lsbias block bench) |
+| synchronise en | 2 |
+| wake the core | 20 |
+| offset search, 6 decisions of 3 settling cycles and a strobe | 24 |
+| exchange the comparator inputs, settle | 3 |
+| offset search with the decision inverted | 24 |
+| apply floor((c1 + c2 + 2)/2), y to +Yref, settle | 4 |
+| x search at +Yref | 24 |
+| y to -Yref, x trim back to mid code, settle | 3 |
+| x search at -Yref | 24 |
+| apply the rounded mean of the x codes, reference off | 1 |
+| release the input switches and settle | 8 |
+| ready | 1 |
+| total | 138 cycles, 13.8 µs |
+
+| Quantity | Value |
+|---|---|
+| offset trim step | 1.36 to 1.86 mV over corners and temperature (1.67 mV at tt, 27 C) |
+| offset trim range | ±42.7 mV at ss, -40 C, 3.0 V, the narrowest |
+| x trim step, referred to x | about 1.04 mV at tt |
+| x trim range, referred to x | about +34 to -32 mV at tt |
+| y reference during the x searches | ±264 mV at tt |
+
+The steps and ranges come from the block benches `trim_step_tt`, `trim_step_ss`, `trim_step_ff`
+and `xtrim` (schematic, no mismatch, before the wire loads between blocks were added).
+
+The gain input is meant for vz = 0.5 V. At tt the product k·vz is 1.945, 2.040 and 2.114 V at
+vz = 0.4, 0.5 and 0.6 V (first-cut schematic, read at the review of the first cut), so the gain
+follows 1/vz within 5 % over that range.
 
 ## Figures per corner
 
 | Row | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt | %FS | 0.3313 |  |  |
-| function | %FS | 0.3313 | 0.2339 | 0.4035 |
-| offset_cal | mV | 0.05953 to 2.32 | 0.04697 to 1.504 | 0.07318 to 2.304 |
-| offset_raw | mV | 0.5863 to 10.18 | 0.5149 to 7.292 | 0.6065 to 12.75 |
-| t_cal | us | 12.4 | 12.4 | 12.4 |
-| power | mW | 1.283 |  |  |
-| static_err | %FS | 0.873 to 0.9153 | 0.8992 to 0.9526 | 0.8546 to 0.923 |
-| bw_x | MHz | 2.633 to 3.545 | 2.13 to 2.788 | 3.253 to 4.451 |
-| pm_dm | deg | 83.58 to 84.63 | 83.08 to 87.17 | 79.42 to 80.24 |
-| pm_cm | deg | 81.27 to 81.69 | 81.34 to 81.89 | 81.05 to 81.45 |
-| dr | dB | 60.95 to 65.31 | 60.78 to 64.85 | 61.14 to 65.49 |
-| ls_stability | % | 3.713 to 5.354 | 1.848 to 3.49 | 6.305 to 8.173 |
+| function_tt | %FS | 0.8073 |  |  |
+| function | %FS | 0.8073 | 0.5363 | 1.21 |
+| offset_cal | mV | 0.1743 to 1.356 | 0.4191 to 0.7819 | 0.3134 to 1.183 |
+| offset_raw | mV | 0.7635 to 6.291 | 0.513 to 5.083 | 1.124 to 6.964 |
+| t_cal | us | 13.8 | 13.8 | 13.8 |
+| power | mW | 1.36 |  |  |
+| static_err | %FS | 0.8656 to 1.055 | 0.9187 to 1.07 | 0.8141 to 0.9818 |
+| static_mismatch | %FS | 0.7807 to 1.338 | 0.9244 to 1.515 | 0.7302 to 1.579 |
+| bw_x | MHz | 2.089 to 2.836 | 1.717 to 2.239 | 2.541 to 3.488 |
+| pm_dm | deg | 88.97 to 89.76 | 87.97 to 92 | 85.4 to 86.08 |
+| pm_cm | deg | 80.67 to 80.82 | 80.75 to 81.05 | 80.36 to 80.5 |
+| dr | dB | 60.97 to 65.27 | 60.83 to 64.82 | 61.14 to 65.44 |
+| ls_stability | % | 2.672 to 3.669 | 1.151 to 2.802 | 4.664 to 5.027 |
 | bias_startup |  | 1 | 1 | 1 |
-| thd | dBc | -56.15 | -52.69 | -56.51 |
-| drift | mV | 0.1571 to 1.875 |  |  |
+| thd | dBc | -57.18 | -53.24 | -59.77 |
+| drift | mV | 0.047 to 0.2687 |  |  |
+| search_headroom |  | 27 to 30 | 27 to 30 | 25 to 30 |
+| rating | V | 3.327 | 3.025 | 3.626 |
+| rating_cold_high | V |  | 3.632 |  |
+| cascode_headroom | mV |  | 289.8 | 258.7 |
+| sink_headroom | mV |  | 378.4 | 406.8 |
+| bw_x_low_supply | MHz |  | 1.717 | 2.506 |
+| static_err_low_supply | %FS |  | 0.9187 | 0.8284 |
+| ls_stability_low_supply | % |  |  | 4.79 |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| full-scale output of the best fit, whole bench (mV) | 253.8 | 247.1 | 262.6 |
-| enable to ready with bias_en and en together, whole bench (µs) | 18.5 | 23.0 | 16.1 |
-| supply power after calibration, cal bench (mW) | 1.283 | 0.827 | 1.836 |
-| largest hv |Vgs| / |Vds| in the whole bench (V) | 3.30 / 3.47 | 3.00 / 3.32 | 3.60 / 3.63 |
+| full-scale output of the best fit, whole bench (mV) | 256.3 | 250.9 | 266.7 |
+| enable to ready with bias_en and en together, whole bench (µs) | 21.0 | 25.8 | 18.5 |
+| core_static, the drawn core alone (%FS) | 0.59 | 0.77 | 0.50 |
 
 The first table was made by `scripts/datasheet_table.py` from the `values.csv` of the sign-off
-run named in the README (commit 8961fbf), and the second was read from the post logs of the same
-run. Rows with a range give the spread over temperature or mismatch samples at
-that corner.
+run of commit e6cf85f named in the README, and the second was read from the post logs of the same
+run and of its core configuration. Every figure comes from benches that simulate the extracted
+core. Rows with a range give the spread over temperature or mismatch samples at that corner; the
+crossing rows (the last five) run at 85 C and 3.0 V, or at 3.6 V for rating_cold_high, which is
+missed by 2 mV and stands on `signoff/pending`.

@@ -79,6 +79,10 @@ The asymmetry of Yref under mismatch was not measured on its own. It enters the 
 
 ## Results
 
+These runs were made on the commit that added the x trim (73220dc), before the unit-instance DAC,
+the rating fixes and the wire loads between blocks. The README gives the sign-off figures of the
+later circuit.
+
 Cal bench, fixed-seed mismatch samples, `signoff sim signoff/kerquad.toml cal` with
 `--corner tt --samples 4` and `--corner ss_cold,ff_hot --samples 2`, at the corner's own supply and
 temperature. The residual x_eq is half the difference of the grid outputs at x = 0, y = ±FS. The
