@@ -50,7 +50,10 @@ run that covers it. A run named as still to come has not been made, and its row 
      - Calibration on a dead or half-started bias still raises ready.
      - moderate
      - The SAR waits for bias_ok held 8 cycles, restarts when it drops, and holds ready low.
-     - ``startup`` bench (``bias_startup``) toggles bias_en at 3.0 V and 3.6 V.
+     - ``startup`` bench (``bias_startup``) toggles bias_en at 3.0 V and 3.6 V. The planted
+       fault ``startup_gate`` (the gate of the injection device M11 on vgn instead of su) leaves
+       the bias dead at tt, where bias_startup reads 0 (``signoff sim ... startup`` on a patched
+       copy). At ff_hot the same copy starts from junction leakage alone and reads 1.
    * - R6
      - Rail-to-rail hv devices see 3.6 V at ff_hot, above the kit's 3.3 V rating.
      - moderate
