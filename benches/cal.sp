@@ -1,11 +1,5 @@
 kerquad whole circuit: calibration at enable with the bias already started, then a 9 by 9 grid
-.include ../spice/core.spice
-.include ../spice/kerquad.spice
-.param vz=0.5 t_bias=600n t_en=13.5u t_clock=12.5u clock_cycles=165
-.include macro.spice
-
-* INPUTS AT COMMON MODE, THEN THE GRID AT THE CODE THE SAR KEPT
-.include cal_grid.spice
+.include cal_circuit.spice
 
 .control
 * The SAR's events need no tighter truncation than the analog nodes.
