@@ -32,7 +32,7 @@ def static_curves(folder, out):
     left.legend(title="y (mV)", fontsize=6, ncol=3)
     right.set_xlabel("x (mV)")
     right.set_ylabel(f"error against {k:.3f}·x·y (% FS)")
-    figure.suptitle("Static transfer, schematic, tt, 27 C, static bench")
+    figure.suptitle("Static transfer, tt, 27 C, static bench, extracted core")
     figure.tight_layout()
     figure.savefig(out / "static_tt.png", dpi=80)
 
@@ -40,17 +40,22 @@ def static_curves(folder, out):
 def calibration(folder, out):
     traces = raw.read(folder / "cal" / "tt" / "cal.raw")
     time = traces["time"] * 1e6
+    shown = (time > 12) & (time < 31)
+    time = time[shown]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.4), sharex=True)
-    top.plot(time, (traces["v(outp)"] - traces["v(outm)"]) * 1e3)
+    top.plot(time, (traces["v(outp)"] - traces["v(outm)"])[shown] * 1e3)
     top.set_ylabel("outp - outm (mV)")
     top.set_ylim(-60, 60)
-    code = sum((traces[f"v(trim{n})"] > 0.6).astype(int) << n for n in range(6))
-    bottom.step(time, code, where="post")
-    bottom.plot(time, traces["v(ready)"] / traces["v(ready)"].max() * 63, linestyle="--", label="ready")
-    bottom.set_ylabel("trim code")
+    code = sum((traces[f"v(trim{n})"][shown] > 0.6).astype(int) << n for n in range(6))
+    xcode = sum((traces[f"v(xdut.xtrim{n})"][shown] > 0.6).astype(int) << n for n in range(6))
+    ready = traces["v(ready)"][shown]
+    bottom.step(time, code, where="post", label="offset trim")
+    bottom.step(time, xcode, where="post", label="x trim")
+    bottom.plot(time, ready / ready.max() * 63, linestyle="--", label="ready")
+    bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=7)
-    figure.suptitle("Calibration, schematic, tt, 27 C, cal bench")
+    figure.suptitle("Calibration, tt, 27 C, cal bench, extracted core")
     figure.tight_layout()
     figure.savefig(out / "calibration_tt.png", dpi=80)
 

@@ -79,10 +79,11 @@ signoff/core.toml judges the drawn core alone: zero DRC errors, an LVS match, ca
 extraction and core_static met (0.59, 0.77 and 0.50 %FS at tt, ss_cold and ff_hot), and its
 planted fault (the output quad's gates exchanged in the layout script) fails lvs.
 
-The datasheet in `doc/datasheet.md` lists the figures per corner. The plots `doc/img/static_tt.png`
-and `doc/img/calibration_tt.png` are from the first cut (commit 8961fbf, schematic, before the x
-trim) and have not been remade; `doc/img/core_layout.png` is drawn from the current GDS by
-`scripts/layout_png.py`.
+The datasheet in `doc/datasheet.md` lists the figures per corner. `scripts/plots.py` draws
+`doc/img/static_tt.png` from the static bench's tt, 27 C raw file of the sign-off run of commit
+e6cf85f and `doc/img/calibration_tt.png` from `signoff sim signoff/kerquad.toml cal --corner tt
+--samples 0` at commit efb5d62, whose circuit is the present one. `doc/img/core_layout.png` is
+drawn from the current GDS by `scripts/layout_png.py`.
 
 ## Open items
 
