@@ -4,7 +4,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout test signoff plots clean
+.PHONY: all netlists rtl layout test signoff plots crossings clean
 
 all: netlists rtl layout
 
@@ -47,6 +47,10 @@ plots: all
 	signoff sim signoff/kerquad.toml static --corner tt
 	signoff sim signoff/kerquad.toml cal --corner tt --samples 0
 	$(PYTHON) scripts/plots.py $(BUILD)/signoff doc/img
+
+# block benches at the crossings, two ngspice runs at a time; the table lands in build/crossings
+crossings: netlists
+	$(PYTHON) scripts/crossing.py -j 2
 
 clean:
 	rm -rf $(BUILD)
