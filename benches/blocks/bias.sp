@@ -6,6 +6,7 @@ bias generator block bench
 
 .param vdd=3.3
 .param vddd=1.2
+.csparam supply={vdd} half={vdd/2}
 
 * SUPPLY AND EN SHAPES, SET PER CASE
 .param vsup=vdd v0=vdd tr=1u e0=vdd t1=1u e1=vdd t2=2u
@@ -71,7 +72,7 @@ foreach t 27 -40 85
     alter @n.xbias.xm75.nsg13_hv_pmos[mult] = $f
     alter @n.xbias.xm76.nsg13_hv_pmos[mult] = $f
     op
-    if v(iok) lt 1.65
+    if v(iok) lt half
       set trip = $f
     end
   end
@@ -97,12 +98,22 @@ foreach t 27 -40 85
   echo "iok_off = $&iok_level"
 end
 
-* START-UP CASES AT 27 C
+* START-UP CASES
+* A case has started when its PTAT current reaches 80 % of the running value at the same
+* temperature, which is only about 3.5 uA at ss and -40 C.
 set temp=27
+alterparam vsup=$&supply
+alterparam v0=$&supply
+alterparam e0=$&supply
+alterparam e1=$&supply
+reset
+op
+let running = i(vptat)
+set running = "$&running"
 foreach case 1 2 3 4
   if $case = 1
     set label = ramp_1us
-    alterparam vsup=3.3
+    alterparam vsup=$&supply
     alterparam v0=0
     alterparam tr=1u
     alterparam e0=0
@@ -142,7 +153,7 @@ foreach case 1 2 3 4
   meas tran vdda_end find v(vdda) at=$tend
   meas tran t_iok when v(iok)=1.5 rise=1
   meas tran ptat_at_iok find i(vptat) when v(iok)=1.5 rise=1
-  let started = (ptat_end gt 4e-6) and (iok_end gt vdda_end / 2)
+  let started = (ptat_end gt 0.8 * $running) and (iok_end gt vdda_end / 2)
   let fraction = ptat_at_iok / ptat_end
   echo "started_$label = $&started"
   echo "ib_ptat_at_end_$label = $&ptat_end"

@@ -6,7 +6,8 @@ cmfb block bench: common-mode loop around the ota, broken at the outputs
 .include ../../build/netlist/ota.spice
 .include ../../build/netlist/quad_out.spice
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 ib_ota=10u ib_cmfb=5u
+.csparam supply={vdd}
 .param vcm=0.8 zc=2.275 enl={vdd}
 .option method=gear reltol=1e-4
 
@@ -18,10 +19,10 @@ vcms vcmx 0 {vcm}
 rvcm vcmx vcm 1k
 
 * BIAS CURRENTS THROUGH PMOS MIRRORS
-iref1 pd1 0 10u
+iref1 pd1 0 {ib_ota}
 xmr1 pd1 pd1 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr2 ibo pd1 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
-iref2 pd2 0 5u
+iref2 pd2 0 {ib_cmfb}
 xmr3 pd2 pd2 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr4 ibc pd2 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr5 ibo2 pd1 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
@@ -73,7 +74,7 @@ set temps = ( 27 -40 85 )
 foreach t $temps
   option temp=$t
   echo "temp = $t"
-  alter ven dc=3.3
+  alter ven dc=$&supply
   alter itp dc=9u
   alter itm dc=9u
 

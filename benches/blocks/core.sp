@@ -8,7 +8,7 @@ core bench: multiplier function, loop gains, x bandwidth, trim step
 .include ../../build/netlist/cmfb.spice
 .include ../../spice/core.spice
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 ib_ota=10u ib_cmfb=5u
 .param vcm=0.8 xc=2.146 zc=2.276 vx=0 vy=0 vz=0.5 enl={vdd}
 .option method=gear reltol=1e-4
 
@@ -20,10 +20,10 @@ vcms vcmx 0 {vcm}
 rvcm vcmx vcm 1k
 
 * BIAS CURRENTS THROUGH PMOS MIRRORS
-iref1 pd1 0 10u
+iref1 pd1 0 {ib_ota}
 xmr1 pd1 pd1 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr2 ibo pd1 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
-iref2 pd2 0 5u
+iref2 pd2 0 {ib_cmfb}
 xmr3 pd2 pd2 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr4 ibc pd2 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr5 ibo2 pd1 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
@@ -84,19 +84,18 @@ set tags = ( t27 m40 p85 )
 set temps = ( 27 -40 85 )
 set xcs = ( 2.146 2.247 2.072 )
 set zcs = ( 2.276 2.377 2.202 )
+set index = 0
 foreach t $temps
+  let index = $index + 1
+  set index = "$&index"
+  set xcv = $xcs[$index]
+  set zcv = $zcs[$index]
   set tag = $tags[1]
-  set xcv = $xcs[1]
-  set zcv = $zcs[1]
   if $t = -40
     set tag = $tags[2]
-    set xcv = $xcs[2]
-    set zcv = $zcs[2]
   end
   if $t = 85
     set tag = $tags[3]
-    set xcv = $xcs[3]
-    set zcv = $zcs[3]
   end
   alterparam xc=$xcv
   alterparam zc=$zcv
@@ -183,6 +182,7 @@ foreach t $temps
   echo "t0_dm_$tag = $&t0lin"
   echo "fc_dm_$tag = $&fc_dm"
   echo "pm_dm_$tag = $&pm"
+  set fc_dm_value = "$&fc_dm"
 
   * COMMON-MODE LOOP
   alter vim acmag=1
@@ -201,6 +201,8 @@ foreach t $temps
   echo "t0_cm_db_$tag = $&t0_cm"
   echo "fc_cm_$tag = $&fc_cm"
   echo "pm_cm_$tag = $&pm"
+  let ratio = fc_cm / $fc_dm_value
+  echo "cm_dm_crossover_ratio_$tag = $&ratio"
   alter vip acmag=0
   alter vim acmag=0
   alter iip2 acmag=0

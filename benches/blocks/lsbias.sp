@@ -10,6 +10,7 @@ shift servo block bench
 .param vddd=1.2
 .param vcm=0.8
 .param tstep=40u
+.csparam half={vdd/2}
 
 * SUPPLY, EN AND VCM
 vsup vdda 0 {vdd}
@@ -86,8 +87,8 @@ foreach t 27 -40 85
   meas tran ref_z find v(xsv.refz) at=39u
   meas tran i_off find i(vsl) at=0.9u
   meas tran ok_off find v(ok) at=0.9u
-  meas tran t_en when v(en)=1.65 rise=1
-  meas tran t_ok when v(ok)=1.65 rise=1
+  meas tran t_en when v(en)=$&half rise=1
+  meas tran t_ok when v(ok)=$&half rise=1
   meas tran peak_x max v(gxm) from=40u to=79u
   meas tran final_x find v(gxm) at=79.9u
   meas tran peak_z max v(gzm) from=40u to=79u
@@ -104,6 +105,8 @@ foreach t 27 -40 85
   echo "vt_quad_out = $&vt_out"
   echo "quad_in_overdrive = $&od_in"
   echo "quad_out_overdrive = $&od_out"
+  echo "x_gate_centre = $&gate_xc"
+  echo "z_gate_centre = $&gate_zc"
   echo "highest_x_gate = $&gate_xh"
   echo "highest_z_gate = $&gate_zh"
   echo "x_follower_current = $&ix"
@@ -131,7 +134,7 @@ let vsd_top = vdda_top - gate_top
 meas tran vdsat_top find @n.xlszp.xm2.nsg13_hv_pmos[vdss] at=38u
 meas tran gate_zh find v(gzp) at=38u
 let margin = vsd_top - vdsat_top
-echo "temp = 85, vdda = 3.0"
+echo "temp = $temp, vdda = $&vdda_top"
 echo "highest_z_gate = $&gate_zh"
 echo "z_top_source_vsd = $&vsd_top"
 echo "z_top_source_vdsat = $&vdsat_top"

@@ -6,7 +6,8 @@ ota block bench: quad_out load, cmfb servo, mid-code trim currents
 .include ../../build/netlist/quad_out.spice
 .include ../../build/netlist/cmfb.spice
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 ib_ota=10u ib_cmfb=5u
+.csparam supply={vdd} mirrors={ib_ota+ib_cmfb}
 .param vcm=0.8 vid=0 zc=2.275 enl={vdd}
 .option method=gear reltol=1e-4
 
@@ -16,7 +17,7 @@ vmids vmidx 0 {vdd/2}
 rmid vmidx vmid 100k
 
 * BIAS CURRENT THROUGH A PMOS MIRROR
-iref pd 0 10u
+iref pd 0 {ib_ota}
 xmr1 pd pd vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr2 ib pd vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 
@@ -37,7 +38,7 @@ itm vdda trimm dc 9u
 * COMMON-MODE SERVO
 vcms vcmx 0 {vcm}
 rvcm vcmx vcm 1k
-iref2 pd2 0 5u
+iref2 pd2 0 {ib_cmfb}
 xmr3 pd2 pd2 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmr4 ibc pd2 vdda vdda sg13_hv_pmos w=8u l=4u ng=1 m=1
 xcmfb vdda 0 outp outm vcm cmc ibc en cmfb
@@ -58,7 +59,7 @@ set temps = ( 27 -40 85 )
 foreach t $temps
   option temp=$t
   echo "temp = $t"
-  alter ven dc=3.3
+  alter ven dc=$&supply
   alter itp dc=9u
   alter itm dc=9u
 
@@ -100,6 +101,8 @@ foreach t $temps
   echo "a0_db = $&a0_db"
   echo "ugf = $&ugf"
   echo "phase_at_ugf = $&ph_ugf"
+  let pm_ugf = 180 + ph_ugf
+  echo "pm_at_ugf = $&pm_ugf"
 
   * SWING, GAIN HELD AT OUTP = 0.675 V
   dc vip 0.55 1.05 0.005
@@ -133,7 +136,7 @@ foreach t $temps
   alter itp dc=0
   alter itm dc=0
   op
-  let idd_off = -i(vdda) - 15u
+  let idd_off = -i(vdda) - mirrors
   let ib_off = @n.xmr2.nsg13_hv_pmos[ids]
   let vop = v(outp)
   let vom = v(outm)

@@ -32,17 +32,18 @@ xq gp gm sp sm a b 0 quad_out
 set temps = ( 27 -40 85 )
 set gcs = ( 2.276 2.377 2.202 )
 set tags = ( t27 m40 p85 )
+define max2(p, q) (p + q + abs(p - q))/2
+define min2(p, q) (p + q - abs(p - q))/2
+set index = 0
 foreach t $temps
-  if $t = 27
-    set gcv = $gcs[1]
-    set tag = $tags[1]
-  end
+  let index = $index + 1
+  set index = "$&index"
+  set gcv = $gcs[$index]
+  set tag = $tags[1]
   if $t = -40
-    set gcv = $gcs[2]
     set tag = $tags[2]
   end
   if $t = 85
-    set gcv = $gcs[3]
     set tag = $tags[3]
   end
   echo "temp = $t"
@@ -58,6 +59,12 @@ foreach t $temps
   echo "idiff_fs_$tag = $&idiff"
   echo "icm_fs_$tag = $&icm"
   echo "k_eff_$tag = $&kq"
+  let m1 = v(gp) - max2(v(sp), v(a)) - @n.xq.xm1.nsg13_hv_nmos[vth]
+  let m2 = v(gm) - max2(v(sm), v(a)) - @n.xq.xm2.nsg13_hv_nmos[vth]
+  let m3 = v(gm) - max2(v(sp), v(b)) - @n.xq.xm3.nsg13_hv_nmos[vth]
+  let m4 = v(gp) - max2(v(sm), v(b)) - @n.xq.xm4.nsg13_hv_nmos[vth]
+  let margin = min2(min2(m1, m2), min2(m3, m4))
+  echo "triode_margin_$tag = $&margin"
   set i1 = "$&idiff"
   alterparam vs={0.25/2}
   reset

@@ -1,4 +1,4 @@
-kerquad shifters, tt at -40, 27 and 85 C
+kerquad shifters, up and down
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -45,10 +45,6 @@ xcdn outdn 0 cparasitic C=20f
 .save all
 
 .control
-alterparam vdd=3.3
-alterparam vddd=1.2
-reset
-option temp=27
 tran 20p 220n
 meas tran va find v(vdda) at=5n
 meas tran vd find v(vddd) at=5n
@@ -147,430 +143,34 @@ let vds_peak = vecmax(ds)
 let ia_static = (abs(ia_1) gt abs(ia_0))*abs(ia_1) + (abs(ia_1) le abs(ia_0))*abs(ia_0)
 let id_static = (abs(id_1) gt abs(id_0))*abs(id_1) + (abs(id_1) le abs(id_0))*abs(id_0)
 let p = tdu_r*1e+09
-echo "tt_27_lsup_delay_rise_ns = $&p"
+echo "lsup_delay_rise_ns = $&p"
 let p = tdu_f*1e+09
-echo "tt_27_lsup_delay_fall_ns = $&p"
+echo "lsup_delay_fall_ns = $&p"
 let p = tdd_r*1e+09
-echo "tt_27_lsdn_delay_rise_ns = $&p"
+echo "lsdn_delay_rise_ns = $&p"
 let p = tdd_f*1e+09
-echo "tt_27_lsdn_delay_fall_ns = $&p"
+echo "lsdn_delay_fall_ns = $&p"
 let p = up_hi
-echo "tt_27_lsup_out_high_v = $&p"
+echo "lsup_out_high_v = $&p"
 let p = up_lo
-echo "tt_27_lsup_out_low_v = $&p"
+echo "lsup_out_low_v = $&p"
 let p = dn_hi
-echo "tt_27_lsdn_out_high_v = $&p"
+echo "lsdn_out_high_v = $&p"
 let p = dn_lo
-echo "tt_27_lsdn_out_low_v = $&p"
+echo "lsdn_out_low_v = $&p"
 let p = ia_static*1e+06
-echo "tt_27_vdda_static_ua = $&p"
+echo "vdda_static_ua = $&p"
 let p = id_static*1e+06
-echo "tt_27_vddd_static_ua = $&p"
+echo "vddd_static_ua = $&p"
 let p = vgs_max
-echo "tt_27_hv_vgs_max_v = $&p"
+echo "hv_vgs_max_v = $&p"
 let p = vds_max
-echo "tt_27_hv_vds_max_v = $&p"
+echo "hv_vds_max_v = $&p"
 let p = vgd_max
-echo "tt_27_hv_vgd_max_v = $&p"
+echo "hv_vgd_max_v = $&p"
 let p = vgs_peak
-echo "tt_27_hv_vgs_peak_v = $&p"
+echo "hv_vgs_peak_v = $&p"
 let p = vds_peak
-echo "tt_27_hv_vds_peak_v = $&p"
-reset
-alterparam vdd=3.3
-alterparam vddd=1.2
-reset
-option temp=-40
-tran 20p 220n
-meas tran va find v(vdda) at=5n
-meas tran vd find v(vddd) at=5n
-let half = va/2
-let halfd = vd/2
-let tdu_f = -1
-let tdu_r = -1
-let tdd_r = -1
-let tdd_f = -1
-meas tran tdu_f trig v(inup) val=$&halfd fall=1 targ v(outup) val=$&half fall=1
-meas tran tdu_r trig v(inup) val=$&halfd rise=1 targ v(outup) val=$&half rise=1
-meas tran tdd_r trig v(indn) val=$&half rise=1 targ v(outdn) val=$&halfd rise=1
-meas tran tdd_f trig v(indn) val=$&half fall=1 targ v(outdn) val=$&halfd fall=1
-meas tran up_lo find v(outup) at=100n
-meas tran up_hi find v(outup) at=200n
-meas tran dn_hi find v(outdn) at=100n
-meas tran dn_lo find v(outdn) at=200n
-meas tran ia_1 avg i(vdda) from=80n to=100n
-meas tran ia_0 avg i(vdda) from=180n to=200n
-meas tran id_1 avg i(vddd) from=80n to=100n
-meas tran id_0 avg i(vddd) from=180n to=200n
-let gs = 0*time
-let ds = 0*time
-let gd = 0*time
-let w = abs(v(xup.u2)-v(vdda))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.u1)-v(vdda))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.u2)-v(xup.u1))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.n1)-v(xup.u1))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(outup)-v(xup.u1))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.n1)-v(outup))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vmid)-v(xup.n1))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(outup)-v(xup.n1))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vmid)-v(outup))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.inb)-0)
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.n1)-0)
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.inb)-v(xup.n1))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.u1)-v(vdda))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.u2)-v(vdda))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.u1)-v(xup.u2))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.n2)-v(xup.u2))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.outb)-v(xup.u2))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.n2)-v(xup.outb))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vmid)-v(xup.n2))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.outb)-v(xup.n2))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vmid)-v(xup.outb))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(inup)-0)
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.n2)-0)
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(inup)-v(xup.n2))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(indn)-v(xdn.y))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(vddd)-v(xdn.y))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(indn)-v(vddd))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vddd)-v(xdn.y))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(indn)-v(xdn.y))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vddd)-v(indn))
-let gd = (w gt gd)*w + (w le gd)*gd
-meas tran gs_1 max gs from=80n to=100n
-meas tran gs_0 max gs from=180n to=200n
-meas tran ds_1 max ds from=80n to=100n
-meas tran ds_0 max ds from=180n to=200n
-meas tran gd_1 max gd from=80n to=100n
-meas tran gd_0 max gd from=180n to=200n
-let vgs_max = (gs_1 gt gs_0)*gs_1 + (gs_1 le gs_0)*gs_0
-let vds_max = (ds_1 gt ds_0)*ds_1 + (ds_1 le ds_0)*ds_0
-let vgd_max = (gd_1 gt gd_0)*gd_1 + (gd_1 le gd_0)*gd_0
-let vgs_peak = vecmax(gs)
-let vds_peak = vecmax(ds)
-let ia_static = (abs(ia_1) gt abs(ia_0))*abs(ia_1) + (abs(ia_1) le abs(ia_0))*abs(ia_0)
-let id_static = (abs(id_1) gt abs(id_0))*abs(id_1) + (abs(id_1) le abs(id_0))*abs(id_0)
-let p = tdu_r*1e+09
-echo "tt_m40_lsup_delay_rise_ns = $&p"
-let p = tdu_f*1e+09
-echo "tt_m40_lsup_delay_fall_ns = $&p"
-let p = tdd_r*1e+09
-echo "tt_m40_lsdn_delay_rise_ns = $&p"
-let p = tdd_f*1e+09
-echo "tt_m40_lsdn_delay_fall_ns = $&p"
-let p = up_hi
-echo "tt_m40_lsup_out_high_v = $&p"
-let p = up_lo
-echo "tt_m40_lsup_out_low_v = $&p"
-let p = dn_hi
-echo "tt_m40_lsdn_out_high_v = $&p"
-let p = dn_lo
-echo "tt_m40_lsdn_out_low_v = $&p"
-let p = ia_static*1e+06
-echo "tt_m40_vdda_static_ua = $&p"
-let p = id_static*1e+06
-echo "tt_m40_vddd_static_ua = $&p"
-let p = vgs_max
-echo "tt_m40_hv_vgs_max_v = $&p"
-let p = vds_max
-echo "tt_m40_hv_vds_max_v = $&p"
-let p = vgd_max
-echo "tt_m40_hv_vgd_max_v = $&p"
-let p = vgs_peak
-echo "tt_m40_hv_vgs_peak_v = $&p"
-let p = vds_peak
-echo "tt_m40_hv_vds_peak_v = $&p"
-reset
-alterparam vdd=3.3
-alterparam vddd=1.2
-reset
-option temp=85
-tran 20p 220n
-meas tran va find v(vdda) at=5n
-meas tran vd find v(vddd) at=5n
-let half = va/2
-let halfd = vd/2
-let tdu_f = -1
-let tdu_r = -1
-let tdd_r = -1
-let tdd_f = -1
-meas tran tdu_f trig v(inup) val=$&halfd fall=1 targ v(outup) val=$&half fall=1
-meas tran tdu_r trig v(inup) val=$&halfd rise=1 targ v(outup) val=$&half rise=1
-meas tran tdd_r trig v(indn) val=$&half rise=1 targ v(outdn) val=$&halfd rise=1
-meas tran tdd_f trig v(indn) val=$&half fall=1 targ v(outdn) val=$&halfd fall=1
-meas tran up_lo find v(outup) at=100n
-meas tran up_hi find v(outup) at=200n
-meas tran dn_hi find v(outdn) at=100n
-meas tran dn_lo find v(outdn) at=200n
-meas tran ia_1 avg i(vdda) from=80n to=100n
-meas tran ia_0 avg i(vdda) from=180n to=200n
-meas tran id_1 avg i(vddd) from=80n to=100n
-meas tran id_0 avg i(vddd) from=180n to=200n
-let gs = 0*time
-let ds = 0*time
-let gd = 0*time
-let w = abs(v(xup.u2)-v(vdda))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.u1)-v(vdda))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.u2)-v(xup.u1))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.n1)-v(xup.u1))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(outup)-v(xup.u1))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.n1)-v(outup))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vmid)-v(xup.n1))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(outup)-v(xup.n1))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vmid)-v(outup))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.inb)-0)
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.n1)-0)
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.inb)-v(xup.n1))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.u1)-v(vdda))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.u2)-v(vdda))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.u1)-v(xup.u2))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.n2)-v(xup.u2))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.outb)-v(xup.u2))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.n2)-v(xup.outb))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vmid)-v(xup.n2))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.outb)-v(xup.n2))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vmid)-v(xup.outb))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(inup)-0)
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.n2)-0)
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(inup)-v(xup.n2))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(indn)-v(xdn.y))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(vddd)-v(xdn.y))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(indn)-v(vddd))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vddd)-v(xdn.y))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(indn)-v(xdn.y))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vddd)-v(indn))
-let gd = (w gt gd)*w + (w le gd)*gd
-meas tran gs_1 max gs from=80n to=100n
-meas tran gs_0 max gs from=180n to=200n
-meas tran ds_1 max ds from=80n to=100n
-meas tran ds_0 max ds from=180n to=200n
-meas tran gd_1 max gd from=80n to=100n
-meas tran gd_0 max gd from=180n to=200n
-let vgs_max = (gs_1 gt gs_0)*gs_1 + (gs_1 le gs_0)*gs_0
-let vds_max = (ds_1 gt ds_0)*ds_1 + (ds_1 le ds_0)*ds_0
-let vgd_max = (gd_1 gt gd_0)*gd_1 + (gd_1 le gd_0)*gd_0
-let vgs_peak = vecmax(gs)
-let vds_peak = vecmax(ds)
-let ia_static = (abs(ia_1) gt abs(ia_0))*abs(ia_1) + (abs(ia_1) le abs(ia_0))*abs(ia_0)
-let id_static = (abs(id_1) gt abs(id_0))*abs(id_1) + (abs(id_1) le abs(id_0))*abs(id_0)
-let p = tdu_r*1e+09
-echo "tt_85_lsup_delay_rise_ns = $&p"
-let p = tdu_f*1e+09
-echo "tt_85_lsup_delay_fall_ns = $&p"
-let p = tdd_r*1e+09
-echo "tt_85_lsdn_delay_rise_ns = $&p"
-let p = tdd_f*1e+09
-echo "tt_85_lsdn_delay_fall_ns = $&p"
-let p = up_hi
-echo "tt_85_lsup_out_high_v = $&p"
-let p = up_lo
-echo "tt_85_lsup_out_low_v = $&p"
-let p = dn_hi
-echo "tt_85_lsdn_out_high_v = $&p"
-let p = dn_lo
-echo "tt_85_lsdn_out_low_v = $&p"
-let p = ia_static*1e+06
-echo "tt_85_vdda_static_ua = $&p"
-let p = id_static*1e+06
-echo "tt_85_vddd_static_ua = $&p"
-let p = vgs_max
-echo "tt_85_hv_vgs_max_v = $&p"
-let p = vds_max
-echo "tt_85_hv_vds_max_v = $&p"
-let p = vgd_max
-echo "tt_85_hv_vgd_max_v = $&p"
-let p = vgs_peak
-echo "tt_85_hv_vgs_peak_v = $&p"
-let p = vds_peak
-echo "tt_85_hv_vds_peak_v = $&p"
-reset
-alterparam vdd=3.6
-alterparam vddd=1.2
-reset
-option temp=27
-tran 20p 220n
-meas tran va find v(vdda) at=5n
-meas tran vd find v(vddd) at=5n
-let half = va/2
-let halfd = vd/2
-let tdu_f = -1
-let tdu_r = -1
-let tdd_r = -1
-let tdd_f = -1
-meas tran tdu_f trig v(inup) val=$&halfd fall=1 targ v(outup) val=$&half fall=1
-meas tran tdu_r trig v(inup) val=$&halfd rise=1 targ v(outup) val=$&half rise=1
-meas tran tdd_r trig v(indn) val=$&half rise=1 targ v(outdn) val=$&halfd rise=1
-meas tran tdd_f trig v(indn) val=$&half fall=1 targ v(outdn) val=$&halfd fall=1
-meas tran up_lo find v(outup) at=100n
-meas tran up_hi find v(outup) at=200n
-meas tran dn_hi find v(outdn) at=100n
-meas tran dn_lo find v(outdn) at=200n
-meas tran ia_1 avg i(vdda) from=80n to=100n
-meas tran ia_0 avg i(vdda) from=180n to=200n
-meas tran id_1 avg i(vddd) from=80n to=100n
-meas tran id_0 avg i(vddd) from=180n to=200n
-let gs = 0*time
-let ds = 0*time
-let gd = 0*time
-let w = abs(v(xup.u2)-v(vdda))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.u1)-v(vdda))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.u2)-v(xup.u1))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.n1)-v(xup.u1))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(outup)-v(xup.u1))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.n1)-v(outup))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vmid)-v(xup.n1))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(outup)-v(xup.n1))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vmid)-v(outup))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.inb)-0)
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.n1)-0)
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.inb)-v(xup.n1))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.u1)-v(vdda))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.u2)-v(vdda))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.u1)-v(xup.u2))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(xup.n2)-v(xup.u2))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.outb)-v(xup.u2))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(xup.n2)-v(xup.outb))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vmid)-v(xup.n2))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.outb)-v(xup.n2))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vmid)-v(xup.outb))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(inup)-0)
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(xup.n2)-0)
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(inup)-v(xup.n2))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(indn)-v(xdn.y))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(vddd)-v(xdn.y))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(indn)-v(vddd))
-let gd = (w gt gd)*w + (w le gd)*gd
-let w = abs(v(vddd)-v(xdn.y))
-let gs = (w gt gs)*w + (w le gs)*gs
-let w = abs(v(indn)-v(xdn.y))
-let ds = (w gt ds)*w + (w le ds)*ds
-let w = abs(v(vddd)-v(indn))
-let gd = (w gt gd)*w + (w le gd)*gd
-meas tran gs_1 max gs from=80n to=100n
-meas tran gs_0 max gs from=180n to=200n
-meas tran ds_1 max ds from=80n to=100n
-meas tran ds_0 max ds from=180n to=200n
-meas tran gd_1 max gd from=80n to=100n
-meas tran gd_0 max gd from=180n to=200n
-let vgs_max = (gs_1 gt gs_0)*gs_1 + (gs_1 le gs_0)*gs_0
-let vds_max = (ds_1 gt ds_0)*ds_1 + (ds_1 le ds_0)*ds_0
-let vgd_max = (gd_1 gt gd_0)*gd_1 + (gd_1 le gd_0)*gd_0
-let vgs_peak = vecmax(gs)
-let vds_peak = vecmax(ds)
-let ia_static = (abs(ia_1) gt abs(ia_0))*abs(ia_1) + (abs(ia_1) le abs(ia_0))*abs(ia_0)
-let id_static = (abs(id_1) gt abs(id_0))*abs(id_1) + (abs(id_1) le abs(id_0))*abs(id_0)
-let p = tdu_r*1e+09
-echo "tt_27_3v6_lsup_delay_rise_ns = $&p"
-let p = tdu_f*1e+09
-echo "tt_27_3v6_lsup_delay_fall_ns = $&p"
-let p = tdd_r*1e+09
-echo "tt_27_3v6_lsdn_delay_rise_ns = $&p"
-let p = tdd_f*1e+09
-echo "tt_27_3v6_lsdn_delay_fall_ns = $&p"
-let p = up_hi
-echo "tt_27_3v6_lsup_out_high_v = $&p"
-let p = up_lo
-echo "tt_27_3v6_lsup_out_low_v = $&p"
-let p = dn_hi
-echo "tt_27_3v6_lsdn_out_high_v = $&p"
-let p = dn_lo
-echo "tt_27_3v6_lsdn_out_low_v = $&p"
-let p = ia_static*1e+06
-echo "tt_27_3v6_vdda_static_ua = $&p"
-let p = id_static*1e+06
-echo "tt_27_3v6_vddd_static_ua = $&p"
-let p = vgs_max
-echo "tt_27_3v6_hv_vgs_max_v = $&p"
-let p = vds_max
-echo "tt_27_3v6_hv_vds_max_v = $&p"
-let p = vgd_max
-echo "tt_27_3v6_hv_vgd_max_v = $&p"
-let p = vgs_peak
-echo "tt_27_3v6_hv_vgs_peak_v = $&p"
-let p = vds_peak
-echo "tt_27_3v6_hv_vds_peak_v = $&p"
+echo "hv_vds_peak_v = $&p"
 .endc
 .end

@@ -9,6 +9,7 @@ input switch block bench
 .param vcm=0.8
 .param vlow=3.0
 .param iq=30u
+.csparam half={vdd/2}
 
 * SERIES RON AT VDDA 3.0 V, CAL LOW
 vsa vdda_a 0 {vlow}
@@ -61,10 +62,10 @@ foreach t 27 -40 85
   let ron_shunt = (v(outp_b) - v(vcm_b)) / 30e-6
   echo "shunt_ron = $&ron_shunt"
   tran 0.5n 4u
-  meas tran t_cal_rise when v(cal_c)=1.65 rise=1
-  meas tran t_cal_fall when v(cal_c)=1.65 fall=1
-  meas tran t_off when v(xc.calb)=1.65 fall=1
-  meas tran t_on when v(xc.calb)=1.65 rise=1
+  meas tran t_cal_rise when v(cal_c)=$&half rise=1
+  meas tran t_cal_fall when v(cal_c)=$&half fall=1
+  meas tran t_off when v(xc.calb)=$&half fall=1
+  meas tran t_on when v(xc.calb)=$&half rise=1
   meas tran vp_cal find v(outp_c) at=2.9u
   meas tran vp_run find v(outp_c) at=0.9u
   let band_to_cal = vp_cal + 0.1 * (vp_run - vp_cal)

@@ -3,6 +3,9 @@
 .include ../../build/netlist/lsbias.spice
 .include ../../build/netlist/sw.spice
 .include ../../build/netlist/ls.spice
+.include ../../build/netlist/lsx.spice
+.include ../../build/netlist/swy.spice
+.include ../../build/netlist/xcal.spice
 .include ../../build/netlist/ota.spice
 .include ../../build/netlist/cmfb.spice
 .include ../../build/netlist/quad_in.spice
