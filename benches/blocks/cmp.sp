@@ -1,4 +1,4 @@
-kerquad cmp, decisions, delay, supply current and device stress at tt, 3.3 V, 27 C
+kerquad cmp, decisions, delay, supply current and device stress
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -66,33 +66,47 @@ meas tran td trig v(clk) val=$&half rise=1 td=49n targ v(xcmp.a1) val=$&half fal
 meas tran qk find v(q) at=390n
 let q_bit = qk gt half
 let p = td*1e9
-echo "tt_27_case0_q = $&q_bit"
-echo "tt_27_case0_delay_ns = $&p"
+echo "case0_q = $&q_bit"
+echo "case0_delay_ns = $&p"
 let td = -1
 meas tran td trig v(clk) val=$&half rise=1 td=449n targ v(q) val=$&half cross=1 td=449n
 meas tran qk find v(q) at=790n
 let q_bit = qk gt half
 let p = td*1e9
-echo "tt_27_case1_q = $&q_bit"
-echo "tt_27_case1_delay_ns = $&p"
+echo "case1_q = $&q_bit"
+echo "case1_delay_ns = $&p"
 let td = -1
 meas tran td trig v(clk) val=$&half rise=1 td=849n targ v(q) val=$&half cross=1 td=849n
 meas tran qk find v(q) at=1190n
 let q_bit = qk gt half
 let p = td*1e9
-echo "tt_27_case2_q = $&q_bit"
-echo "tt_27_case2_delay_ns = $&p"
+echo "case2_q = $&q_bit"
+echo "case2_delay_ns = $&p"
 let td = -1
 meas tran td trig v(clk) val=$&half rise=1 td=1249n targ v(q) val=$&half cross=1 td=1249n
 meas tran qk find v(q) at=1590n
 let q_bit = qk gt half
 let p = td*1e9
-echo "tt_27_case3_q = $&q_bit"
-echo "tt_27_case3_delay_ns = $&p"
+echo "case3_q = $&q_bit"
+echo "case3_delay_ns = $&p"
 let td = -1
 meas tran td trig v(clk) val=$&half rise=1 td=1649n targ v(q) val=$&half cross=1 td=1649n
 let p = td*1e9
-echo "tt_27_30mv_delay_ns = $&p"
+echo "30mv_delay_ns = $&p"
+
+* LAST FOUR 30 MV DECISIONS, STRAIGHT
+meas tran qk find v(q) at=1740n
+let q_bit = qk gt half
+echo "case4_q = $&q_bit"
+meas tran qk find v(q) at=1840n
+let q_bit = qk gt half
+echo "case5_q = $&q_bit"
+meas tran qk find v(q) at=1940n
+let q_bit = qk gt half
+echo "case6_q = $&q_bit"
+meas tran qk find v(q) at=2040n
+let q_bit = qk gt half
+echo "case7_q = $&q_bit"
 
 * KICK AT THE INPUTS AND BEHIND THE EXCHANGE
 let kick = v(inp)+v(inm)-2*0.8
@@ -105,19 +119,19 @@ let pair = v(xcmp.sp)+v(xcmp.sm)-v(inp)-v(inm)
 meas tran ks_hi max pair from=450n to=500n
 meas tran ks_lo min pair from=450n to=500n
 let p = (kc_hi-kc_lo)*0.5e3
-echo "tt_27_kick_cm_pp_mv = $&p"
+echo "kick_cm_pp_mv = $&p"
 let p = (kd_hi-kd_lo)*1e3
-echo "tt_27_kick_diff_pp_mv = $&p"
+echo "kick_diff_pp_mv = $&p"
 let p = (ks_hi-ks_lo)*0.5e3
-echo "tt_27_kick_pair_gates_pp_mv = $&p"
+echo "kick_pair_gates_pp_mv = $&p"
 
 * SUPPLY CURRENT
 meas tran iidle avg i(vcmp) from=2100n to=2200n
 meas tran iclk avg i(vcmp) from=1000n to=1200n
 let p = -iidle*1e9
-echo "tt_27_idle_na = $&p"
+echo "idle_na = $&p"
 let p = -iclk*1e6
-echo "tt_27_clocked_10mhz_ua = $&p"
+echo "clocked_10mhz_ua = $&p"
 
 * DEVICE STRESS
 * Largest voltage between any two terminals, body included, of every device
@@ -128,177 +142,177 @@ let hi = max2(max2(v(xcmp.uw), v(xcmp.swapf)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.uw), v(xcmp.swapf)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmpwa_v = $&stress"
+echo "xmpwa_v = $&stress"
 let hi = max2(max2(v(xcmp.swapb), v(vmid)), max2(v(xcmp.uw), v(xcmp.uw)))
 let lo = min2(min2(v(xcmp.swapb), v(vmid)), min2(v(xcmp.uw), v(xcmp.uw)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmpwb_v = $&stress"
+echo "xmpwb_v = $&stress"
 let hi = max2(max2(v(xcmp.swapb), v(vmid)), max2(v(xcmp.nw), 0))
 let lo = min2(min2(v(xcmp.swapb), v(vmid)), min2(v(xcmp.nw), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmnwb_v = $&stress"
+echo "xmnwb_v = $&stress"
 let hi = max2(max2(v(xcmp.nw), v(xcmp.swapf)), max2(0, 0))
 let lo = min2(min2(v(xcmp.nw), v(xcmp.swapf)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmnwa_v = $&stress"
+echo "xmnwa_v = $&stress"
 let hi = max2(max2(v(xcmp.uk), v(xcmp.clkf)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.uk), v(xcmp.clkf)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmpka_v = $&stress"
+echo "xmpka_v = $&stress"
 let hi = max2(max2(v(xcmp.clkb), v(vmid)), max2(v(xcmp.uk), v(xcmp.uk)))
 let lo = min2(min2(v(xcmp.clkb), v(vmid)), min2(v(xcmp.uk), v(xcmp.uk)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmpkb_v = $&stress"
+echo "xmpkb_v = $&stress"
 let hi = max2(max2(v(xcmp.clkb), v(vmid)), max2(v(xcmp.nk), 0))
 let lo = min2(min2(v(xcmp.clkb), v(vmid)), min2(v(xcmp.nk), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmnkb_v = $&stress"
+echo "xmnkb_v = $&stress"
 let hi = max2(max2(v(xcmp.nk), v(xcmp.clkf)), max2(0, 0))
 let lo = min2(min2(v(xcmp.nk), v(xcmp.clkf)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmnka_v = $&stress"
+echo "xmnka_v = $&stress"
 let hi = max2(max2(v(inp), v(xcmp.swapb)), max2(v(xcmp.sp), 0))
 let lo = min2(min2(v(inp), v(xcmp.swapb)), min2(v(xcmp.sp), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmx1_v = $&stress"
+echo "xmx1_v = $&stress"
 let hi = max2(max2(v(inm), v(xcmp.swapb)), max2(v(xcmp.sm), 0))
 let lo = min2(min2(v(inm), v(xcmp.swapb)), min2(v(xcmp.sm), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmx2_v = $&stress"
+echo "xmx2_v = $&stress"
 let hi = max2(max2(v(inp), v(xcmp.swapf)), max2(v(xcmp.sm), 0))
 let lo = min2(min2(v(inp), v(xcmp.swapf)), min2(v(xcmp.sm), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmx3_v = $&stress"
+echo "xmx3_v = $&stress"
 let hi = max2(max2(v(inm), v(xcmp.swapf)), max2(v(xcmp.sp), 0))
 let lo = min2(min2(v(inm), v(xcmp.swapf)), min2(v(xcmp.sp), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmx4_v = $&stress"
+echo "xmx4_v = $&stress"
 let hi = max2(max2(v(xcmp.cs), v(xcmp.clkb)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.cs), v(xcmp.clkb)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmt_v = $&stress"
+echo "xmt_v = $&stress"
 let hi = max2(max2(v(xcmp.x1), v(xcmp.sp)), max2(v(xcmp.cs), v(xcmp.cs)))
 let lo = min2(min2(v(xcmp.x1), v(xcmp.sp)), min2(v(xcmp.cs), v(xcmp.cs)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmi1_v = $&stress"
+echo "xmi1_v = $&stress"
 let hi = max2(max2(v(xcmp.x2), v(xcmp.sm)), max2(v(xcmp.cs), v(xcmp.cs)))
 let lo = min2(min2(v(xcmp.x2), v(xcmp.sm)), min2(v(xcmp.cs), v(xcmp.cs)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmi2_v = $&stress"
+echo "xmi2_v = $&stress"
 let hi = max2(max2(v(xcmp.x1), v(xcmp.clkb)), max2(v(xcmp.x2), 0))
 let lo = min2(min2(v(xcmp.x1), v(xcmp.clkb)), min2(v(xcmp.x2), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmex_v = $&stress"
+echo "xmex_v = $&stress"
 let hi = max2(max2(v(xcmp.o1), v(xcmp.o2)), max2(v(xcmp.x1), v(xcmp.x1)))
 let lo = min2(min2(v(xcmp.o1), v(xcmp.o2)), min2(v(xcmp.x1), v(xcmp.x1)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xml1_v = $&stress"
+echo "xml1_v = $&stress"
 let hi = max2(max2(v(xcmp.o2), v(xcmp.o1)), max2(v(xcmp.x2), v(xcmp.x2)))
 let lo = min2(min2(v(xcmp.o2), v(xcmp.o1)), min2(v(xcmp.x2), v(xcmp.x2)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xml2_v = $&stress"
+echo "xml2_v = $&stress"
 let hi = max2(max2(v(xcmp.o1), v(xcmp.o2)), max2(0, 0))
 let lo = min2(min2(v(xcmp.o1), v(xcmp.o2)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xml3_v = $&stress"
+echo "xml3_v = $&stress"
 let hi = max2(max2(v(xcmp.o2), v(xcmp.o1)), max2(0, 0))
 let lo = min2(min2(v(xcmp.o2), v(xcmp.o1)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xml4_v = $&stress"
+echo "xml4_v = $&stress"
 let hi = max2(max2(v(xcmp.o1), v(xcmp.clkb)), max2(v(xcmp.o2), 0))
 let lo = min2(min2(v(xcmp.o1), v(xcmp.clkb)), min2(v(xcmp.o2), 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmeo_v = $&stress"
+echo "xmeo_v = $&stress"
 let hi = max2(max2(v(xcmp.o1), v(xcmp.clkb)), max2(0, 0))
 let lo = min2(min2(v(xcmp.o1), v(xcmp.clkb)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmr1_v = $&stress"
+echo "xmr1_v = $&stress"
 let hi = max2(max2(v(xcmp.o2), v(xcmp.clkb)), max2(0, 0))
 let lo = min2(min2(v(xcmp.o2), v(xcmp.clkb)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmr2_v = $&stress"
+echo "xmr2_v = $&stress"
 let hi = max2(max2(v(xcmp.x1), v(xcmp.clkb)), max2(0, 0))
 let lo = min2(min2(v(xcmp.x1), v(xcmp.clkb)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmr3_v = $&stress"
+echo "xmr3_v = $&stress"
 let hi = max2(max2(v(xcmp.x2), v(xcmp.clkb)), max2(0, 0))
 let lo = min2(min2(v(xcmp.x2), v(xcmp.clkb)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmr4_v = $&stress"
+echo "xmr4_v = $&stress"
 let hi = max2(max2(v(xcmp.a1), v(xcmp.o1)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.a1), v(xcmp.o1)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmb1_v = $&stress"
+echo "xmb1_v = $&stress"
 let hi = max2(max2(v(xcmp.a1), v(xcmp.o1)), max2(0, 0))
 let lo = min2(min2(v(xcmp.a1), v(xcmp.o1)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmb2_v = $&stress"
+echo "xmb2_v = $&stress"
 let hi = max2(max2(v(xcmp.a2), v(xcmp.o2)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.a2), v(xcmp.o2)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmb3_v = $&stress"
+echo "xmb3_v = $&stress"
 let hi = max2(max2(v(xcmp.a2), v(xcmp.o2)), max2(0, 0))
 let lo = min2(min2(v(xcmp.a2), v(xcmp.o2)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmb4_v = $&stress"
+echo "xmb4_v = $&stress"
 let hi = max2(max2(v(q), v(xcmp.a2)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(q), v(xcmp.a2)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmq1_v = $&stress"
+echo "xmq1_v = $&stress"
 let hi = max2(max2(v(q), v(xcmp.qb)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(q), v(xcmp.qb)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmq2_v = $&stress"
+echo "xmq2_v = $&stress"
 let hi = max2(max2(v(q), v(xcmp.qb)), max2(0, 0))
 let lo = min2(min2(v(q), v(xcmp.qb)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmq3_v = $&stress"
+echo "xmq3_v = $&stress"
 let hi = max2(max2(v(xcmp.qb), v(xcmp.a1)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.qb), v(xcmp.a1)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmq4_v = $&stress"
+echo "xmq4_v = $&stress"
 let hi = max2(max2(v(xcmp.qb), v(q)), max2(v(vddc), v(vddc)))
 let lo = min2(min2(v(xcmp.qb), v(q)), min2(v(vddc), v(vddc)))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmq5_v = $&stress"
+echo "xmq5_v = $&stress"
 let hi = max2(max2(v(xcmp.qb), v(q)), max2(0, 0))
 let lo = min2(min2(v(xcmp.qb), v(q)), min2(0, 0))
 let stress = vecmax(hi - lo)
 let worst = max2(worst, stress)
-echo "tt_27_xmq6_v = $&stress"
-echo "tt_27_stress_worst_v = $&worst"
+echo "xmq6_v = $&stress"
+echo "stress_worst_v = $&worst"
 .endc
 .end
