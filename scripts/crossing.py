@@ -306,20 +306,30 @@ def taken(bench, crossing, results):
     for name, (source, figure) in TAKES.get(bench, {}).items():
         code, found = results[source, crossing.name]
         if code != 0 or len(found.get(figure, [])) != 1:
-            raise RuntimeError(f"{bench} at {crossing.name}: no single {figure} from {source}")
+            raise LookupError(f"{bench} at {crossing.name}: no single {figure} from {source}")
         values[name] = found[figure][0]
     return values
 
 
-def row(bench, crossing, code, found):
+def run_taking(bench, crossing, results):
+    try:
+        values = taken(bench, crossing, results)
+    except LookupError as missing:
+        print(missing, file=sys.stderr)
+        return -1, {}
+    return run(bench, crossing, values)
+
+
+def row(bench, crossing, code, found, first=True):
     verdicts = judge(bench, crossing, found)
     passed = code == 0 and all(inside for _, _, inside in verdicts)
     figures_text = "; ".join(shown(check, values) for check, values, _ in verdicts)
     if code != 0:
-        figures_text = f"ngspice exit {code}; " + figures_text
+        figures_text = f"run failed ({code}); " + figures_text
     failed = ", ".join(check.label for check, _, inside in verdicts if not inside)
-    verdict = "pass" if passed else f"fail ({failed or 'ngspice'})"
-    return passed, f"| {bench} | {crossing.name} | {figures_text} | {verdict} |"
+    verdict = "pass" if passed else f"fail ({failed or 'run'})"
+    head = f"| {bench} | {CRITERIA[bench].text} |" if first else "| | |"
+    return passed, f"{head} {crossing.name} | {figures_text} | {verdict} |"
 
 
 def main():
@@ -344,32 +354,32 @@ def main():
         crossings = [Crossing(name, args.process, args.res, args.cap, args.temp, args.vdd, args.vddd)]
         plan = [(bench, crossings[0]) for bench in args.benches]
     elif args.at:
-        plan = [(bench, CROSSINGS[name]) for name in args.at for bench in args.benches]
+        plan = [(bench, CROSSINGS[name]) for bench in args.benches for name in args.at]
     else:
-        plan = [(bench, CROSSINGS[name]) for name in STANDARD for bench in args.benches]
-        plan += [(bench, CROSSINGS[name]) for bench, names in EXTRA.items()
-                 if bench in args.benches for name in names]
+        plan = [(bench, CROSSINGS[name]) for bench in args.benches
+                for name in STANDARD + EXTRA.get(bench, [])]
 
     # The benches that others take values from run first, at every crossing that needs them.
-    first = {}
+    providers = {}
     for bench, crossing in plan:
         for source, _ in TAKES.get(bench, {}).values():
-            first[source, crossing.name] = (source, crossing)
-    first = list(first.values())
+            providers[source, crossing.name] = (source, crossing)
+    providers = list(providers.values())
     results = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for (bench, crossing), outcome in zip(first, pool.map(lambda item: run(item[0], item[1], {}), first)):
+        outcomes = pool.map(lambda item: run(item[0], item[1], {}), providers)
+        for (bench, crossing), outcome in zip(providers, outcomes):
             results[bench, crossing.name] = outcome
         rest = [(bench, crossing) for bench, crossing in plan if (bench, crossing.name) not in results]
-        jobs = [pool.submit(lambda b, c: run(b, c, taken(b, c, results)), bench, crossing)
-                for bench, crossing in rest]
+        jobs = [pool.submit(run_taking, bench, crossing, results) for bench, crossing in rest]
         for (bench, crossing), job in zip(rest, jobs):
             results[bench, crossing.name] = job.result()
 
-    lines = ["| Bench | Crossing | Figures | Result |", "|---|---|---|---|"]
+    lines = ["| Bench | Criterion | Crossing | Figures | Result |", "|---|---|---|---|---|"]
     failures = 0
-    for bench, crossing in plan:
-        passed, text = row(bench, crossing, *results[bench, crossing.name])
+    for index, (bench, crossing) in enumerate(plan):
+        first = index == 0 or plan[index - 1][0] != bench
+        passed, text = row(bench, crossing, *results[bench, crossing.name], first)
         failures += not passed
         lines.append(text)
     table = "\n".join(lines) + "\n"
