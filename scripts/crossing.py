@@ -204,14 +204,15 @@ def shown(check, values):
     if values is None:
         return f"{check.label} missing"
     scaled = sorted(value * check.scale for value in values)
+    lowest, highest = f"{scaled[0]:.4g}", f"{scaled[-1]:.4g}"
     if check.low is not None and check.high is None:
-        text = f"{scaled[0]:.4g}"
+        text = lowest
     elif check.high is not None and check.low is None:
-        text = f"{scaled[-1]:.4g}"
-    elif scaled[0] == scaled[-1]:
-        text = f"{scaled[0]:.4g}"
+        text = highest
+    elif lowest == highest:
+        text = lowest
     else:
-        text = f"{scaled[0]:.4g} to {scaled[-1]:.4g}"
+        text = f"{lowest} to {highest}"
     return f"{check.label} {text} {check.unit}".rstrip()
 
 
