@@ -145,7 +145,9 @@ run that covers it. A run named as still to come has not been made, and its row 
      - minor
      - Replica M14 at quad_in's 10.2 µm; documents brought up to date; the remaining items are
        listed on ``signoff/pending`` or left to the THD and model work.
-     - Row ``ls_stability_low_supply``; note on bench controls through the up shifters.
+     - Row ``ls_stability_low_supply``; note on bench controls through the up shifters; the
+       quads' triode margin and the servo's overdrive in the block benches at the crossings
+       (``make crossings``), which miss at ss, -40 C, 3.0 V and stand on ``signoff/pending``.
    * - F7
      - An x-equivalent offset of up to 10 mV multiplied y, and calibration at x = y = 0 could not
        see it (grid error up to 4.79 %FS on mismatch samples).

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The block bench at the crossing ss, 85 C, 3.0 V (cmp_ss_hot) gives 18.1 ns for decisions that raise q and 21.0 to 22.9 ns for decisions that lower it, from the strobe at the comparator's clk pin to q at half supply. At ss, -40 C, 3.0 V (cmp_ss) the same decisions take 12.0 to 15.2 ns, inside 20 ns.
+The comparator bench at the crossing ss, 85 C, 3.0 V (then a copy of its own, now `scripts/crossing.py` with typical passives) gave 18.1 ns for decisions that raise q and 21.0 to 22.9 ns for decisions that lower it, from the strobe at the comparator's clk pin to q at half supply. At ss, -40 C, 3.0 V the same decisions took 12.0 to 15.2 ns, inside 20 ns.
 
 ## Cause
 

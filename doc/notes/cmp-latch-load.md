@@ -10,4 +10,4 @@ The StrongARM outputs (o1, o2) drove the NOR SR latch directly. The gate-to-drai
 
 ## Fix
 
-Each StrongARM output now drives one small inverter, which gives both outputs the same load in every state, and the inverters drive the SR latch. The latch was later changed from NAND gates to a ratioed latch for the device rating (see the note on device voltages), behind the same inverters. Decisions at +1 mV and -1 mV, straight and exchanged, are stable on every strobe in the block benches cmp (tt, 27 C), cmp_ss (ss, -40 C, 3.0 V), cmp_ss36, cmp_ff and cmp_ss_hot.
+Each StrongARM output now drives one small inverter, which gives both outputs the same load in every state, and the inverters drive the SR latch. The latch was later changed from NAND gates to a ratioed latch for the device rating (see the note on device voltages), behind the same inverters. Decisions at +1 mV and -1 mV, straight and exchanged, are stable on every strobe in the comparator bench at tt, 27 C and at ss, -40 C, 3.0 V; ss, -40 C, 3.6 V; ff, 85 C, 3.6 V; and ss, 85 C, 3.0 V.

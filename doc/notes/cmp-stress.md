@@ -25,7 +25,7 @@ The stress scan in the block benches (largest terminal-pair voltage of every dev
 
 | Corner | Largest | Device | Run |
 |---|---|---|---|
-| ff, 3.6 V, 85 C | 3.625 V | XMQ3, XMQ6 | cmp_ff |
-| ss, 3.6 V, -40 C | 3.627 V | XMQ3, XMQ6 | cmp_ss36 |
+| ff, 3.6 V, 85 C | 3.625 V | XMQ3, XMQ6 | cmp bench at ff, 85 C, 3.6 V |
+| ss, 3.6 V, -40 C | 3.627 V | XMQ3, XMQ6 | cmp bench at ss, -40 C, 3.6 V |
 
-The margin is small (3 to 5 mV). The up shifters' own undershoot is not changed by this fix and stays on the shifter's devices.
+The margin is small (3 to 5 mV). The copies of the bench at these corners were later replaced by runs of `scripts/crossing.py`, which gives the same 3.625 V and 3.627 V. The up shifters' own undershoot is not changed by this fix and stays on the shifter's devices.
