@@ -74,8 +74,8 @@ benches/blocks/xtrim.sp build/xtrim/blk`) gives:
 | x_eq at code 32 | 0.03 mV |
 | 16-code step, error 300 ns after the code change | 1.3 % |
 
-The table is from the first x trim. The same bench on the present circuit (the run above after
-the merge of the crossing runs) gives 2.03 mV per code at both signs, 0.05 mV of x_eq at code 32
+The table is from the first x trim. The same bench on the circuit of commit ae17380 (`scripts/ngrun
+benches/blocks/xtrim.sp build/xtrim/now`) gives 2.03 mV per code at both signs, 0.05 mV of x_eq at code 32
 and 0.4 % settling error, since the DAC bias and the followers changed afterwards (note on the
 x trim DAC's bias).
 
