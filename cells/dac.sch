@@ -49,6 +49,7 @@ C {lab_pin.sym} -780 30 0 1 {name=l19 lab=pd}
 C {lab_pin.sym} -780 0 0 1 {name=l20 lab=vdda}
 T {holds sources off while en is low} -860 50 0 0 0.2 0.2 {}
 T {BITS} -60 -560 0 0 0.2 0.2 {}
+T {A step on tp or tm reaches an off switch's gate through its overlap, so every pull-up has a quarter of its switch's width or more.} -60 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MU0 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=pd}
@@ -72,25 +73,25 @@ C {lab_pin.sym} 20 470 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} -20 500 0 0 {name=l34 lab=d0}
 C {lab_pin.sym} 20 530 0 1 {name=l35 lab=u0}
 C {lab_pin.sym} 20 500 0 1 {name=l36 lab=vdda}
-T {stacked inverter, input} -60 550 0 0 0.2 0.2 {}
+T {pull-up, 1 um, as MSP0} -60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MP0b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l37 lab=u0}
 C {lab_pin.sym} -20 700 0 0 {name=l38 lab=vmid}
 C {lab_pin.sym} 20 730 0 1 {name=l39 lab=d0b}
 C {lab_pin.sym} 20 700 0 1 {name=l40 lab=u0}
-T {vmid stack, limits Vds} -60 750 0 0 0.2 0.2 {}
+T {vmid stack, limits Vds, as MP0a} -60 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MN0b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l41 lab=d0b}
 C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vmid}
 C {lab_pin.sym} 20 930 0 1 {name=l43 lab=n0}
 C {lab_pin.sym} 20 900 0 1 {name=l44 lab=vss}
-T {vmid stack, limits Vds} -60 950 0 0 0.2 0.2 {}
+T {vmid stack, limits Vds, as MN0a} -60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MN0a l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l45 lab=n0}
 C {lab_pin.sym} -20 1100 0 0 {name=l46 lab=d0}
 C {lab_pin.sym} 20 1130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l48 lab=vss}
-T {stacked inverter, input} -60 1150 0 0 0.2 0.2 {}
+T {pull-down, half of MP0a} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MU1[1:0] l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 180 -200 0 0 {name=l50 lab=pd}
@@ -114,25 +115,25 @@ C {lab_pin.sym} 220 470 0 1 {name=l61 lab=vdda}
 C {lab_pin.sym} 180 500 0 0 {name=l62 lab=d1}
 C {lab_pin.sym} 220 530 0 1 {name=l63 lab=u1}
 C {lab_pin.sym} 220 500 0 1 {name=l64 lab=vdda}
-T {stacked inverter, input} 140 550 0 0 0.2 0.2 {}
+T {pull-up, 1 um, half of MSP1} 140 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MP1b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l65 lab=u1}
 C {lab_pin.sym} 180 700 0 0 {name=l66 lab=vmid}
 C {lab_pin.sym} 220 730 0 1 {name=l67 lab=d1b}
 C {lab_pin.sym} 220 700 0 1 {name=l68 lab=u1}
-T {vmid stack, limits Vds} 140 750 0 0 0.2 0.2 {}
+T {vmid stack, limits Vds, as MP1a} 140 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=MN1b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 1 {name=l69 lab=d1b}
 C {lab_pin.sym} 180 900 0 0 {name=l70 lab=vmid}
 C {lab_pin.sym} 220 930 0 1 {name=l71 lab=n1}
 C {lab_pin.sym} 220 900 0 1 {name=l72 lab=vss}
-T {vmid stack, limits Vds} 140 950 0 0 0.2 0.2 {}
+T {vmid stack, limits Vds, as MN1a} 140 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MN1a l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 1 {name=l73 lab=n1}
 C {lab_pin.sym} 180 1100 0 0 {name=l74 lab=d1}
 C {lab_pin.sym} 220 1130 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 220 1100 0 1 {name=l76 lab=vss}
-T {stacked inverter, input} 140 1150 0 0 0.2 0.2 {}
+T {pull-down, half of MP1a} 140 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MU2[3:0] l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l77 lab=vdda}
 C {lab_pin.sym} 380 -200 0 0 {name=l78 lab=pd}
@@ -156,25 +157,25 @@ C {lab_pin.sym} 420 470 0 1 {name=l89 lab=vdda}
 C {lab_pin.sym} 380 500 0 0 {name=l90 lab=d2}
 C {lab_pin.sym} 420 530 0 1 {name=l91 lab=u2}
 C {lab_pin.sym} 420 500 0 1 {name=l92 lab=vdda}
-T {stacked inverter, input} 340 550 0 0 0.2 0.2 {}
+T {pull-up, a quarter of MSP2} 340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MP2b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l93 lab=u2}
 C {lab_pin.sym} 380 700 0 0 {name=l94 lab=vmid}
 C {lab_pin.sym} 420 730 0 1 {name=l95 lab=d2b}
 C {lab_pin.sym} 420 700 0 1 {name=l96 lab=u2}
-T {vmid stack, limits Vds} 340 750 0 0 0.2 0.2 {}
+T {vmid stack, limits Vds, as MP2a} 340 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MN2b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l97 lab=d2b}
 C {lab_pin.sym} 380 900 0 0 {name=l98 lab=vmid}
 C {lab_pin.sym} 420 930 0 1 {name=l99 lab=n2}
 C {lab_pin.sym} 420 900 0 1 {name=l100 lab=vss}
-T {vmid stack, limits Vds} 340 950 0 0 0.2 0.2 {}
+T {vmid stack, limits Vds, as MN2a} 340 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MN2a l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l101 lab=n2}
 C {lab_pin.sym} 380 1100 0 0 {name=l102 lab=d2}
 C {lab_pin.sym} 420 1130 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 420 1100 0 1 {name=l104 lab=vss}
-T {stacked inverter, input} 340 1150 0 0 0.2 0.2 {}
+T {pull-down, half of MP2a} 340 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MU3[7:0] l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l105 lab=vdda}
 C {lab_pin.sym} 580 -200 0 0 {name=l106 lab=pd}
@@ -193,30 +194,30 @@ C {lab_pin.sym} 640 200 0 0 {name=l114 lab=d3}
 C {lab_pin.sym} 680 230 0 1 {name=l115 lab=tm}
 C {lab_pin.sym} 680 200 0 1 {name=l116 lab=vdda}
 T {1 um a unit, same Vds on every unit} 600 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MP3a l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MP3a l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l117 lab=vdda}
 C {lab_pin.sym} 580 500 0 0 {name=l118 lab=d3}
 C {lab_pin.sym} 620 530 0 1 {name=l119 lab=u3}
 C {lab_pin.sym} 620 500 0 1 {name=l120 lab=vdda}
-T {stacked inverter, input} 540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=MP3b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up, a quarter of MSP3} 540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=MP3b l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 1 {name=l121 lab=u3}
 C {lab_pin.sym} 580 700 0 0 {name=l122 lab=vmid}
 C {lab_pin.sym} 620 730 0 1 {name=l123 lab=d3b}
 C {lab_pin.sym} 620 700 0 1 {name=l124 lab=u3}
-T {vmid stack, limits Vds} 540 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MN3b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vmid stack, limits Vds, as MP3a} 540 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MN3b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 1 {name=l125 lab=d3b}
 C {lab_pin.sym} 580 900 0 0 {name=l126 lab=vmid}
 C {lab_pin.sym} 620 930 0 1 {name=l127 lab=n3}
 C {lab_pin.sym} 620 900 0 1 {name=l128 lab=vss}
-T {vmid stack, limits Vds} 540 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MN3a l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vmid stack, limits Vds, as MN3a} 540 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MN3a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l129 lab=n3}
 C {lab_pin.sym} 580 1100 0 0 {name=l130 lab=d3}
 C {lab_pin.sym} 620 1130 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 620 1100 0 1 {name=l132 lab=vss}
-T {stacked inverter, input} 540 1150 0 0 0.2 0.2 {}
+T {pull-down, half of MP3a} 540 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MU4[15:0] l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l133 lab=vdda}
 C {lab_pin.sym} 780 -200 0 0 {name=l134 lab=pd}
@@ -235,30 +236,30 @@ C {lab_pin.sym} 840 200 0 0 {name=l142 lab=d4}
 C {lab_pin.sym} 880 230 0 1 {name=l143 lab=tm}
 C {lab_pin.sym} 880 200 0 1 {name=l144 lab=vdda}
 T {1 um a unit, same Vds on every unit} 800 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MP4a l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MP4a l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l145 lab=vdda}
 C {lab_pin.sym} 780 500 0 0 {name=l146 lab=d4}
 C {lab_pin.sym} 820 530 0 1 {name=l147 lab=u4}
 C {lab_pin.sym} 820 500 0 1 {name=l148 lab=vdda}
-T {stacked inverter, input} 740 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 700 0 0 {name=MP4b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up, a quarter of MSP4} 740 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 700 0 0 {name=MP4b l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 670 0 1 {name=l149 lab=u4}
 C {lab_pin.sym} 780 700 0 0 {name=l150 lab=vmid}
 C {lab_pin.sym} 820 730 0 1 {name=l151 lab=d4b}
 C {lab_pin.sym} 820 700 0 1 {name=l152 lab=u4}
-T {vmid stack, limits Vds} 740 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MN4b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vmid stack, limits Vds, as MP4a} 740 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MN4b l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l153 lab=d4b}
 C {lab_pin.sym} 780 900 0 0 {name=l154 lab=vmid}
 C {lab_pin.sym} 820 930 0 1 {name=l155 lab=n4}
 C {lab_pin.sym} 820 900 0 1 {name=l156 lab=vss}
-T {vmid stack, limits Vds} 740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=MN4a l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vmid stack, limits Vds, as MN4a} 740 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=MN4a l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 1 {name=l157 lab=n4}
 C {lab_pin.sym} 780 1100 0 0 {name=l158 lab=d4}
 C {lab_pin.sym} 820 1130 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 820 1100 0 1 {name=l160 lab=vss}
-T {stacked inverter, input} 740 1150 0 0 0.2 0.2 {}
+T {pull-down, half of MP4a} 740 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MU5[31:0] l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l161 lab=vdda}
 C {lab_pin.sym} 980 -200 0 0 {name=l162 lab=pd}
@@ -277,30 +278,30 @@ C {lab_pin.sym} 1040 200 0 0 {name=l170 lab=d5}
 C {lab_pin.sym} 1080 230 0 1 {name=l171 lab=tm}
 C {lab_pin.sym} 1080 200 0 1 {name=l172 lab=vdda}
 T {1 um a unit, same Vds on every unit} 1000 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 500 0 0 {name=MP5a l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 500 0 0 {name=MP5a l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l173 lab=vdda}
 C {lab_pin.sym} 980 500 0 0 {name=l174 lab=d5}
 C {lab_pin.sym} 1020 530 0 1 {name=l175 lab=u5}
 C {lab_pin.sym} 1020 500 0 1 {name=l176 lab=vdda}
-T {stacked inverter, input} 940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 700 0 0 {name=MP5b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up, a quarter of MSP5} 940 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 700 0 0 {name=MP5b l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 1 {name=l177 lab=u5}
 C {lab_pin.sym} 980 700 0 0 {name=l178 lab=vmid}
 C {lab_pin.sym} 1020 730 0 1 {name=l179 lab=d5b}
 C {lab_pin.sym} 1020 700 0 1 {name=l180 lab=u5}
-T {vmid stack, limits Vds} 940 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MN5b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vmid stack, limits Vds, as MP5a} 940 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MN5b l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l181 lab=d5b}
 C {lab_pin.sym} 980 900 0 0 {name=l182 lab=vmid}
 C {lab_pin.sym} 1020 930 0 1 {name=l183 lab=n5}
 C {lab_pin.sym} 1020 900 0 1 {name=l184 lab=vss}
-T {vmid stack, limits Vds} 940 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MN5a l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vmid stack, limits Vds, as MN5a} 940 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MN5a l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 1 {name=l185 lab=n5}
 C {lab_pin.sym} 980 1100 0 0 {name=l186 lab=d5}
 C {lab_pin.sym} 1020 1130 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1020 1100 0 1 {name=l188 lab=vss}
-T {stacked inverter, input} 940 1150 0 0 0.2 0.2 {}
+T {pull-down, half of MP5a} 940 1150 0 0 0.2 0.2 {}
 T {OUTPUT CASCODES} 1340 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MCP l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l189 lab=tp}
