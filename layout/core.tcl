@@ -189,32 +189,55 @@ proc finger_width {names} {
     return $first
 }
 
-# One finger array from the kit's generator with every finger wired on its own. fingers is a
-# list of {gate left right} nets; a strip between two fingers must carry the same net on both.
-# Gates reach Metal3 lines above the array on Metal2, strips reach lines below it, and each
-# line runs east to its trunk. The ring is tied to body.
-proc bank {kind names fingers body} {
+# One row of finger arrays from the kit's generator, each array in its own tap ring and with
+# every finger wired on its own. A segment is {fingers body}, where fingers is a list of
+# {gate left right} nets; a strip between two fingers must carry the same net on both. Gates
+# reach Metal3 lines above the arrays on Metal2, strips reach lines below them, and each line
+# runs east to its trunk. Each ring is tied to its segment's body, and a finger with every
+# terminal on the body (a dummy) has its gate tied to the top of the ring on Metal2.
+# In a row of several segments every line starts at the west end of the row, so that the two
+# nets of a pair get lines of the same length. order, if given, sets the strip lines from the
+# array down. Where the segments have bodies of their own, each body must be a strip net, and
+# each ring is tied to the line of its body. With shared set, the arrays stand 0.6 um apart in
+# one ring.
+proc row {kind names segments {order {}} {shared 0}} {
     global cursor column
     lassign [finger_width $names] width length
-    set count [llength $fingers]
     set pitch [expr {$length + 0.38}]
     set type [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    set gap [expr {$kind eq "n" ? 2.0 : 3.0}]
+    set split [expr {[llength $segments] > 1}]
 
-    set strips [list [lindex $fingers 0 1]]
-    for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $fingers $k] gate_net left right
-        if {[lindex $strips end] ne $left} {
-            error "array $names: finger $k starts on $left after [lindex $strips end]"
-        }
-        lappend strips $right
-    }
+    # nets of the row
     set gate_nets {}
     set strip_nets {}
-    foreach finger $fingers {
-        if {[lindex $finger 0] ni $gate_nets} {lappend gate_nets [lindex $finger 0]}
+    set bodies {}
+    set all_strips {}
+    foreach segment $segments {
+        lassign $segment fingers body
+        set strips [list [lindex $fingers 0 1]]
+        for {set k 0} {$k < [llength $fingers]} {incr k} {
+            lassign [lindex $fingers $k] gate_net left right
+            if {[lindex $strips end] ne $left} {
+                error "array $names: finger $k starts on $left after [lindex $strips end]"
+            }
+            lappend strips $right
+            if {$gate_net eq $body && $left eq $body && $right eq $body} continue
+            if {$gate_net ni $gate_nets} {lappend gate_nets $gate_net}
+        }
+        foreach net $strips {
+            if {$net ni $strip_nets} {lappend strip_nets $net}
+        }
+        if {$body ni $bodies} {lappend bodies $body}
+        lappend all_strips $strips
     }
-    foreach net $strips {
-        if {$net ni $strip_nets} {lappend strip_nets $net}
+    if {[llength $order] > 0} {
+        if {[lsort $order] ne [lsort $strip_nets]} {error "array $names: strip order $order for $strip_nets"}
+        set strip_nets $order
+    }
+    set own_bodies [expr {$split && [llength $bodies] > 1}]
+    foreach body $bodies {
+        if {$own_bodies && $body ni $strip_nets} {error "array $names: body $body is on no strip"}
     }
 
     # vertical budget
@@ -223,49 +246,102 @@ proc bank {kind names fingers body} {
     set ring_bottom [expr {$cursor + 2.0}]
     set y0 [expr {$ring_bottom + $below + $width / 2.0}]
     set ring_top [expr {$y0 + $width / 2.0 + $above}]
-    set span [expr {$count * $pitch + 0.3}]
-    set x0 [expr {1.5 + $span / 2.0}]
-    set ring_left 0.5
-    set ring_right [expr {$span + 2.5}]
-    if {$ring_right > $column} {error "array $names is [format %.1f $ring_right] um wide"}
+    set pad [expr {$y0 + $width / 2.0 + 0.22}]
+    set edge [expr {$y0 - $width / 2.0 + 0.1}]
 
-    set cell [device $type w $width l $length nf $count guard 0 doports 0 conn_gates 0 topc 1 botc 0]
-    place $cell $x0 $y0
-    ring [expr {$kind eq "n" ? "p" : "n"}] $ring_left $ring_bottom $ring_right $ring_top
-    stack $ring_right $ring_top 1 3
-    tap $body $ring_right $ring_top
+    # arrays and rings, west to east
+    set ring_kind [expr {$kind eq "n" ? "p" : "n"}]
+    set ring_left 0.5
+    set left [expr {$ring_left + 1.0}]
+    set centres {}
+    set rights {}
+    foreach segment $segments {
+        lassign $segment fingers body
+        set count [llength $fingers]
+        set span [expr {$count * $pitch + 0.3}]
+        set cell [device $type w $width l $length nf $count guard 0 doports 0 conn_gates 0 topc 1 botc 0]
+        place $cell [expr {$left + $span / 2.0}] $y0
+        lappend centres [expr {$left + $span / 2.0}]
+        set ring_right [expr {$left + $span + 1.0}]
+        if {$shared} {
+            set left [expr {$left + $span + 0.6}]
+        } else {
+            ring $ring_kind $ring_left $ring_bottom $ring_right $ring_top
+            lappend rights $ring_right
+            set ring_left [expr {$ring_right + $gap}]
+            set left [expr {$ring_left + 1.0}]
+        }
+    }
+    if {$shared} {
+        ring $ring_kind $ring_left $ring_bottom $ring_right $ring_top
+        lappend rights $ring_right
+    }
+    if {$ring_right > $column} {error "array $names is [format %.1f $ring_right] um wide"}
+    set west [strip [lindex $centres 0] $pitch [llength [lindex $segments 0 0]] 0]
+
+    # bodies and dummy gates
+    for {set index 0} {$index < [llength $rights]} {incr index} {
+        set ring_right [lindex $rights $index]
+        set body [lindex $segments $index 1]
+        if {$own_bodies} {
+            stack $ring_right [expr {$y0 - $width / 2.0 - 0.8 * ([lsearch $strip_nets $body] + 1)}] 1 3
+        } else {
+            stack $ring_right $ring_top 1 3
+            tap $body $ring_right $ring_top
+        }
+    }
+    foreach segment $segments x0 $centres {
+        lassign $segment fingers body
+        set count [llength $fingers]
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $fingers $k] ne [list $body $body $body]} continue
+            set x [gate $x0 $pitch $count $k]
+            vwire m2 $x $pad $ring_top 0.26
+            stack $x $ring_top 1 2
+        }
+    }
 
     # gates
-    set pad [expr {$y0 + $width / 2.0 + 0.22}]
     foreach net $gate_nets {
         set line [expr {$pad + 0.8 * ([lsearch $gate_nets $net] + 1)}]
         set first ""
-        for {set k 0} {$k < $count} {incr k} {
-            if {[lindex $fingers $k 0] ne $net} continue
-            set x [gate $x0 $pitch $count $k]
-            if {$first eq ""} {set first $x}
-            vwire m2 $x $pad $line 0.26
-            stack $x $line 2 3
+        foreach segment $segments x0 $centres {
+            set fingers [lindex $segment 0]
+            set count [llength $fingers]
+            for {set k 0} {$k < $count} {incr k} {
+                if {[lindex $fingers $k 0] ne $net} continue
+                set x [gate $x0 $pitch $count $k]
+                if {$first eq ""} {set first $x}
+                vwire m2 $x $pad $line 0.26
+                stack $x $line 2 3
+            }
         }
-        tap $net $first $line
+        tap $net [expr {$split ? $west : $first}] $line
     }
 
     # strips
-    set edge [expr {$y0 - $width / 2.0 + 0.1}]
     foreach net $strip_nets {
         set line [expr {$y0 - $width / 2.0 - 0.8 * ([lsearch $strip_nets $net] + 1)}]
         set first ""
-        for {set k 0} {$k <= $count} {incr k} {
-            if {[lindex $strips $k] ne $net} continue
-            set x [strip $x0 $pitch $count $k]
-            if {$first eq ""} {set first $x}
-            vwire m2 $x $edge $line 0.26
-            stack $x $line 2 3
+        foreach segment $segments x0 $centres strips $all_strips {
+            set count [llength [lindex $segment 0]]
+            for {set k 0} {$k <= $count} {incr k} {
+                if {[lindex $strips $k] ne $net} continue
+                set x [strip $x0 $pitch $count $k]
+                if {$first eq ""} {set first $x}
+                vwire m2 $x $edge $line 0.26
+                stack $x $line 2 3
+            }
         }
-        tap $net $first $line
+        tap $net [expr {$split ? $west : $first}] $line
     }
 
     set cursor [expr {$ring_top + 2.5}]
+}
+
+# one array in one ring
+proc bank {kind names fingers body} {
+    row $kind $names [list [list $fingers $body]]
 }
 
 # two fingers sharing their drain
