@@ -19,9 +19,9 @@ array set size {
     ota.MN2     {60 2 12}
     ota.MN3     {40 1 4}
     ota.MN4     {40 1 4}
-    ota.MB1     {4 2 1}
+    ota.MB1     {4 2 4}
     ota.MB3     {10 1 1}
-    ota.MB4     {2 2 1}
+    ota.MB4     {2 2 2}
     ota.MB5     {4 1 1}
     ota.MB6     {1.6 5 1}
     ota.MD2     {1 1 1}
@@ -30,18 +30,18 @@ array set size {
     ota.MD5     {1 2 1}
     ota.C1      {32 32}
     ota.C2      {32 32}
-    cmfb.MB1    {4 4 1}
-    cmfb.MB2    {4 4 1}
+    cmfb.MB1    {4 4 4}
+    cmfb.MB2    {4 4 4}
     cmfb.MB3    {10 1 1}
     cmfb.MP0    {8 4 2}
     cmfb.MP1    {16 4 4}
     cmfb.MP2    {16 4 4}
-    cmfb.MA     {2 4 1}
-    cmfb.MB     {2 4 1}
-    cmfb.MC     {2 4 1}
-    cmfb.MD     {2 4 1}
-    cmfb.MN1    {4 4 2}
-    cmfb.MN2    {4 4 2}
+    cmfb.MA     {2 4 2}
+    cmfb.MB     {2 4 2}
+    cmfb.MC     {2 4 2}
+    cmfb.MD     {2 4 2}
+    cmfb.MN1    {4 4 4}
+    cmfb.MN2    {4 4 4}
     cmfb.MD1    {1 1 1}
 }
 
@@ -344,6 +344,12 @@ proc bank {kind names fingers body} {
     row $kind $names [list [list $fingers $body]]
 }
 
+# a dummy finger at each end, every terminal on the rail that the ends of the bank sit on
+proc dummies {rail fingers} {
+    set dummy [list $rail $rail $rail]
+    return [list $dummy {*}$fingers $dummy]
+}
+
 # two fingers sharing their drain
 proc pair {gate source drain} {
     return [list [list $gate $source $drain] [list $gate $drain $source]]
@@ -483,18 +489,26 @@ set pattern {}
 for {set k 0} {$k < 10} {incr k} {
     lappend pattern {a trimm} {b trimp} {b trimp} {a trimm}
 }
-bank p {ota.MI1 ota.MI2} [unit_fingers tail $pattern] tail
+bank p {ota.MI1 ota.MI2} [dummies tail [unit_fingers tail $pattern]] tail
 
 # PMOS current sources on vbp
 single p ota.MP1 vbp tail vdda vdda
 # branch sources in two rows, one the mirror of the other
-bank p {ota.MP2 ota.MP3} [unit_fingers vdda {{vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp}}] vdda
-bank p {ota.MP2 ota.MP3} [unit_fingers vdda {{vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm}}] vdda
-bank p {ota.MP0 ota.MP4} [unit_fingers vdda {{vbp vbp} {vbp nc2}}] vdda
+bank p {ota.MP2 ota.MP3} [dummies vdda [unit_fingers vdda {{vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp}}]] vdda
+bank p {ota.MP2 ota.MP3} [dummies vdda [unit_fingers vdda {{vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm} {vbp pp} {vbp pm}}]] vdda
 
-# output PMOS cascodes, each in its own well
-single p ota.MP6 vmid outp pp pp
-single p ota.MP7 vmid outm pm pm
+# vbp diode and its copy, ABBA on one diffusion between dummies of their own
+# The fingers keep the 4 um of the branch sources, so the mirror ratio holds. Both ends are
+# then vbp, and the dummies stand apart from the array.
+set dummy {{vdda vdda vdda}}
+row p {ota.MP0 ota.MP4} [list [list $dummy vdda] [list {{vbp vbp vdda} {vbp vdda nc2} {vbp nc2 vdda} {vbp vdda vbp}} vdda] [list $dummy vdda]] {} 1
+
+# output PMOS cascodes, ABBA of units in wells of their own
+set units {}
+foreach {drain source} {outp pp outm pm outm pm outp pp} {
+    lappend units [list [pair vmid $drain $source] $source]
+}
+row p {ota.MP6 ota.MP7} $units {pp outp outm pm}
 single p ota.MP5 vmid vbn nc2 nc2
 
 capacitors
@@ -504,13 +518,17 @@ set pattern {}
 for {set k 0} {$k < 3} {incr k} {
     lappend pattern {cmc trimp} {cmc trimm} {cmc trimm} {cmc trimp}
 }
-bank n {ota.MN1 ota.MN2} [unit_fingers vss $pattern] vss
-single n ota.MN3 vbn outp trimp vss
-single n ota.MN4 vbn outm trimm vss
+bank n {ota.MN1 ota.MN2} [dummies vss [unit_fingers vss $pattern]] vss
 
-# OTA bias and disable pull-downs
-single n ota.MB1 ib_ota ib_ota nbs vss
-single n ota.MB4 ib_ota nc1 nbs vss
+# NMOS cascodes, ABBA of units in diffusions of their own
+set units {}
+foreach {drain source} {outp trimp outm trimm outm trimm outp trimp} {
+    lappend units [list [pair vbn $drain $source] vss]
+}
+row n {ota.MN3 ota.MN4} $units {trimp outp outm trimm}
+
+# OTA bias and disable pull-downs, MB4 between the halves of MB1
+bank n {ota.MB1 ota.MB4} [dummies nbs [unit_fingers nbs {{ib_ota ib_ota} {ib_ota nc1} {ib_ota ib_ota}}]] vss
 single n ota.MB3 en nbs vss vss
 single n ota.MB5 vmid vbp nc1 vss
 single n ota.MB6 vbn vbn vss vss
@@ -519,14 +537,13 @@ single n ota.MD3 nbs cmc vss vss
 single n ota.MD4 nbs outp vss vss
 single n ota.MD5 nbs outm vss vss
 
-# CMFB
-single n cmfb.MB1 ib_cmfb ib_cmfb cnbs vss
-single n cmfb.MB2 ib_cmfb cvbp cnbs vss
+# CMFB, its mirrors ABBA in units of two
+bank n {cmfb.MB1 cmfb.MB2} [dummies cnbs [unit_fingers cnbs {{ib_cmfb ib_cmfb} {ib_cmfb cvbp} {ib_cmfb cvbp} {ib_cmfb ib_cmfb}}]] vss
 single n cmfb.MB3 en cnbs vss vss
-bank p {cmfb.MP1 cmfb.MP2 cmfb.MP0} [unit_fingers vdda {{cvbp t1} {cvbp t2} {cvbp cvbp} {cvbp t2} {cvbp t1}}] vdda
-bank p {cmfb.MA cmfb.MB} [list {fbp nf t1} {vcm t1 cmc}] t1
-bank p {cmfb.MC cmfb.MD} [list {fbm nf t2} {vcm t2 cmc}] t2
-bank n {cmfb.MN1 cmfb.MN2} [unit_fingers vss {{nf nf} {nf cmc}}] vss
+bank p {cmfb.MP1 cmfb.MP2 cmfb.MP0} [dummies vdda [unit_fingers vdda {{cvbp t1} {cvbp t2} {cvbp cvbp} {cvbp t2} {cvbp t1}}]] vdda
+bank p {cmfb.MA cmfb.MB} [dummies t1 [unit_fingers t1 {{fbp nf} {vcm cmc}}]] t1
+bank p {cmfb.MC cmfb.MD} [dummies t2 [unit_fingers t2 {{fbm nf} {vcm cmc}}]] t2
+bank n {cmfb.MN1 cmfb.MN2} [dummies vss [unit_fingers vss {{nf nf} {nf cmc} {nf cmc} {nf nf}}]] vss
 single n cmfb.MD1 cnbs cmc vss vss
 
 # TRUNKS AND PORT LABELS
