@@ -35,7 +35,11 @@ C {lab_pin.sym} -20 240 0 0 {name=l14 lab=nd}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=l16 lab=vss}
 T {shunt feedback, takes the rest} -40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 210 0 0 {name=l17 lab=nd}
+C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=C1 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 210 0 0 {name=l17 lab=nz}
 C {lab_pin.sym} 320 270 0 0 {name=l18 lab=out}
-T {compensation, 0.8 pF for the trim sink on nd} 280 300 0 0 0.2 0.2 {}
+T {compensation, 0.55 pF with R1} 280 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 240 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 210 0 0 {name=l19 lab=nd}
+C {lab_pin.sym} 640 270 0 0 {name=l20 lab=nz}
+T {19 kOhm zero, damps the follower so C1 can be small enough for the trim to settle} 600 300 0 0 0.2 0.2 {}

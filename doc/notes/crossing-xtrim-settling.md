@@ -1,4 +1,4 @@
-# Crossing: x trim settles slowly at ss, 85 C, 3.0 V
+# Crossing: x trim settled slowly at ss, 85 C, 3.0 V
 
 ## Failure
 
@@ -37,8 +37,23 @@ of the ls_stability rows) gave:
 
 ## Fix
 
-Not made. A C1 of 0.65 pF meets both the settling criterion and the 10 % of ls_stability, with
-1.1 % and 1.7 % to spare, which is too thin to land without the ls bench at every corner and
-crossing, and the cal bench to show that the kept x codes improve. A SETTLE of four cycles for
-the x searches alone would add 1.2 µs and bring t_cal to 15.0 µs, at the limit. The case stays
-open.
+A resistor in series with C1 puts a zero into the follower's loop, which damps it, so C1 can be
+smaller. C1 is now 0.55 pF (19 µm side) behind 19.4 kΩ of rppd (0.5 by 38 µm). The same two
+benches on a copy with the netlist changed by hand gave, before the schematic was changed:
+
+| C1, series R | x trim error at 300 ns, ss_85_3v0 | at ff_85_3v0 | x overshoot, ff_hot, 85 C, 3.0 V |
+|---|---|---|---|
+| 0.79 pF, none (before) | -9.1 % | +2.5 % | 4.73 % |
+| 0.60 pF, 9.9 kΩ | -2.3 % | +3.3 % | 7.27 % |
+| 0.55 pF, 14.6 kΩ | -0.95 % | +2.85 % | 7.96 % |
+| 0.55 pF, 19.4 kΩ (kept) | -1.9 % | +2.45 % | 6.86 % |
+| 0.55 pF, 24.7 kΩ | -2.8 % | +2.05 % | 5.77 % |
+| 0.49 pF, 19.4 kΩ | +0.05 % | +2.1 % | 9.06 % |
+
+With the kept values the xtrim bench passes at every crossing (-0.13, -1.9, +2.45 and +0.15 %
+at ss_m40_3v0, ss_85_3v0, ff_85_3v0 and ss_bcs_m40_3v0, +0.8 % at tt), `signoff sim
+signoff/kerquad.toml ls --corner tt,ss_cold,ff_hot` gives at most 6.72 % (ls_stability) and
+6.86 % (ls_stability_low_supply), dr at ss_cold stays at 60.84 dB and bw_x at ss_cold, 85 C rises
+to 2.06 MHz (`signoff sim ... noise` and `... bw --corner ss_cold`). These runs used the core
+layout as it was before its second cut. The zero costs a little of the step-response margin that
+the 0.79 pF had, and the 10 % limit of ls_stability still has 3.1 % to spare.
