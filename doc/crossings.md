@@ -5,8 +5,9 @@ Each block's shortest bench runs once at the crossings of the specification's ra
 `build/crossings/CROSSING/` with the corner sections of the kit's libraries, `.temp`, every
 temperature of the control section, and vdd and vddd replaced, runs it with `scripts/ngrun`, two
 ngspice runs at a time, and judges the figures that the bench prints against the criterion beside
-it in the table below. The runs below were made at commit 0f2844e with nominal devices (no
-mismatch, so no seed) and took about 17 CPU minutes.
+it in the table below. The runs below were made at commit 449cc90 with nominal devices (no
+mismatch, so no seed) and took about 17 CPU minutes. They simulate the schematics, the core
+included.
 
 | Crossing | MOS | Passives | Temperature | vdda | vddd |
 |---|---|---|---|---|---|
@@ -85,12 +86,12 @@ headroom rows), and the device rating of the whole bench at ss, -40 C, 3.6 V.
 | | | ff_85_3v0 | delay 0.09547 to 7.684 ns; up high 3 V; down high 1.32 V; lows 4.551e-06 V; static 0.01187 uA; stress 2.53 V | pass |
 | | | ss_bcs_m40_3v0 | delay 0.2571 to 12.3 ns; up high 3 V; down high 1.08 V; lows 1.401e-06 V; static 0.004647 uA; stress 2.354 V | pass |
 | | | ss_m40_3v6 | delay 0.1759 to 14.31 ns; up high 3.6 V; down high 1.08 V; lows 1.342e-06 V; static 0.003996 uA; stress 2.849 V | pass |
-| xtrim | x trim range beyond 25 mV at both ends and both reference signs (17 mV of x_eq and 7.5 mV of comparator at three sigma), a 16-code step within half a step 300 ns after the code changes (3.1 %) | ss_m40_3v0 | +Yref code 0 54.44 mV; +Yref code 63 -51.51 mV; -Yref code 0 -53.07 mV; -Yref code 63 52.87 mV; settling -1.227 to -1.132 %; step 1.682 mV | pass |
-| | | ss_85_3v0 | +Yref code 0 82.78 mV; +Yref code 63 -78.76 mV; -Yref code 0 -80.98 mV; -Yref code 63 80.58 mV; settling -9.061 to -9.032 %; step 2.564 mV | fail (settling) |
-| | | ff_85_3v0 | +Yref code 0 73.69 mV; +Yref code 63 -70.16 mV; -Yref code 0 -72.17 mV; -Yref code 63 71.69 mV; settling 2.5 to 2.582 %; step 2.283 mV | pass |
-| | | ss_bcs_m40_3v0 | +Yref code 0 57.94 mV; +Yref code 63 -54.8 mV; -Yref code 0 -56.47 mV; -Yref code 63 56.26 mV; settling 0.8421 to 0.8681 %; step 1.789 mV | pass |
+| xtrim | x trim range beyond 25 mV at both ends and both reference signs (17 mV of x_eq and 7.5 mV of comparator at three sigma), a 16-code step within half a step 300 ns after the code changes (3.1 %) | ss_m40_3v0 | +Yref code 0 54.54 mV; +Yref code 63 -51.43 mV; -Yref code 0 -53.1 mV; -Yref code 63 52.78 mV; settling -0.2325 to 0.09208 %; step 1.681 to 1.682 mV | pass |
+| | | ss_85_3v0 | +Yref code 0 82.8 mV; +Yref code 63 -78.79 mV; -Yref code 0 -80.99 mV; -Yref code 63 80.61 mV; settling -1.968 to -1.852 %; step 2.565 mV | pass |
+| | | ff_85_3v0 | +Yref code 0 73.7 mV; +Yref code 63 -70.16 mV; -Yref code 0 -72.18 mV; -Yref code 63 71.69 mV; settling 2.418 to 2.491 %; step 2.284 mV | pass |
+| | | ss_bcs_m40_3v0 | +Yref code 0 58.01 mV; +Yref code 63 -54.73 mV; -Yref code 0 -56.49 mV; -Yref code 63 56.19 mV; settling 0.122 to 0.1891 %; step 1.789 to 1.79 mV | pass |
 
-57 runs, 5 failing.
+57 runs, 4 failing.
 
 ## Failures
 
@@ -104,10 +105,11 @@ headroom rows), and the device rating of the whole bench at ss, -40 C, 3.6 V.
   which loses current when hot, as the note "cmp: decision delay above 20 ns at ss, 85 C, 3.0 V"
   found with typical passives and vddd 1.2 V (18.1 and 21.0 to 22.9 ns then). Every decision is
   still right and is read 100 ns after the strobe. Open.
-- X trim settling at ss_85_3v0. A 16-code step is 9.1 % short of its final value 300 ns after the
-  code changes, against 3.1 %. The follower's compensation on nd slows its answer to the trim
-  current at the lowest follower current. Open, see the note "Crossing: x trim settles slowly at
-  ss, 85 C, 3.0 V".
+- X trim settling at ss_85_3v0, mended. A 16-code step was 9.1 % short of its final value 300 ns
+  after the code changed, against 3.1 %, because the follower's compensation on nd slowed its
+  answer to the trim current at the lowest follower current. The compensation is now 0.55 pF
+  behind 19.4 kΩ, and the step is 1.9 % short (note "Crossing: x trim settled slowly at ss, 85 C,
+  3.0 V").
 
 The bias bench first failed its start-up cases at ss_m40_3v0 because it called a case started
 only above 4 µA of PTAT current, and the running PTAT current is 3.46 µA there. The bench now
