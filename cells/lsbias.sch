@@ -541,3 +541,19 @@ C {sg13g2_pr/rhigh.sym} 0 3600 0 0 {name=R5 w=0.5e-6 l=68e-6 model=rhigh body=vs
 C {lab_pin.sym} 0 3570 0 0 {name=l335 lab=enb}
 C {lab_pin.sym} 0 3630 0 0 {name=l336 lab=enr}
 T {slow enb fall, so the off switches release gently} -40 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3840 0 0 {name=C13 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3810 0 0 {name=l904 lab=cax}
+C {lab_pin.sym} 0 3870 0 0 {name=l905 lab=vss}
+T {slows the in-regulation comparator of x as the servo settles} -40 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 3840 0 0 {name=C14 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 3810 0 0 {name=l906 lab=okx}
+C {lab_pin.sym} 320 3870 0 0 {name=l907 lab=vss}
+T {slows the x flag edge into the ok stack} 280 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 3840 0 0 {name=C15 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 3810 0 0 {name=l908 lab=caz}
+C {lab_pin.sym} 640 3870 0 0 {name=l909 lab=vss}
+T {slows the in-regulation comparator of z as the servo settles} 600 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 3840 0 0 {name=C16 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 3810 0 0 {name=l910 lab=okz}
+C {lab_pin.sym} 960 3870 0 0 {name=l911 lab=vss}
+T {slows the z flag edge into the ok stack} 920 3900 0 0 0.2 0.2 {}

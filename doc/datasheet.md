@@ -51,14 +51,17 @@ calibration below. ready then rises, and it falls again if en or bias_ok drops.
 
 | Quantity | Value |
 |---|---|
-| offset trim step | 1.36 to 1.86 mV over corners and temperature (1.67 mV at tt, 27 C) |
-| offset trim range | ±42.7 mV at ss, -40 C, 3.0 V, the narrowest |
-| x trim step, referred to x | about 1.04 mV at tt |
-| x trim range, referred to x | about +34 to -32 mV at tt |
-| y reference during the x searches | ±264 mV at tt |
+| offset trim step | 1.37 to 1.92 mV over the crossings of process, temperature and supply |
+| offset trim range | ±43.3 mV at ss, -40 C, 3.0 V, the narrowest |
+| x trim step at the output, ±Yref | 2.03 mV at tt, 1.68 to 2.57 mV over the crossings |
+| x trim step, referred to x | about 2.0 mV at tt |
+| x trim range at the output, +Yref | +65.6 to -62.1 mV at tt |
+| y reference during the x searches | ±247 mV at tt |
 
-The steps and ranges come from the block benches `trim_step_tt`, `trim_step_ss`, `trim_step_ff`
-and `xtrim` (schematic, no mismatch, before the wire loads between blocks were added).
+The offset trim figures come from the block bench `trim_step_tt` moved to each crossing, and the
+x trim figures from the block bench `xtrim` at tt and at the crossings (`make crossings` at commit
+449cc90 and `scripts/ngrun benches/blocks/xtrim.sp` at commit ae17380, schematics, no mismatch).
+The step referred to x is the output step divided by k·Yref (4.09 /V times 0.247 V).
 
 The gain input is meant for vz = 0.5 V. At tt the product k·vz is 1.945, 2.040 and 2.114 V at
 vz = 0.4, 0.5 and 0.6 V (first-cut schematic, read at the review of the first cut), so the gain
