@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before circuit work, and a second reading of the plan added three cases
 (C1 to C3). The first cut was then reviewed by reading its netlists, benches and waveforms and by
-planting mutations in its measurement code (F1 to F10). Each finding is kept here with the test or
+planting mutations in its measurement code (F1 to F10). C4 was found later in the waveforms of
+the whole bench. Each finding is kept here with the test or
 run that covers it. A run named as still to come has not been made, and its row stays on
 ``signoff/pending`` until it has.
 
@@ -101,6 +102,13 @@ run that covers it. A run named as still to come has not been made, and its row 
      - serious
      - The cal bench steps the grid after calibration on every mismatch sample; see F2 and F7.
      - ``static_mismatch``.
+   * - C4
+     - The whole bench read each point of its grid 300 ns after the step, before the output had
+       settled, so function carried a settling error that moved with the time steps.
+     - moderate
+     - Each point is held 1.2 µs (note ``whole-grid-settling``).
+     - ``whole`` bench (``function``, ``function_tt``); at ff_hot the mean of the last 300 ns of a
+       point equals that of its last 100 ns within 1 µV.
    * - F1
      - The trim range at ss, -40 C was only ±26 mV (0.82 mV a step), short of the OTA's and
        comparator's offsets at four sigma.
@@ -109,8 +117,9 @@ run that covers it. A run named as still to come has not been made, and its row 
        and temperature (±42.7 mV at ss, -40 C, benches ``trim_step_*``). The comparator's offset
        fell from about 5.5 to 1.7 to 2.1 mV sigma (``cmp_mc*``, 12 seeds).
      - Row ``search_headroom`` (both offset searches at least 2 codes from either end, 10 samples
-       a corner); the cal bench also prints the x searches' headroom. A run with an offset placed
-       near each end of the range is still to come.
+       a corner); the cal bench also prints the x searches' headroom. With an offset placed 3
+       codes inside each end of the range at ss_cold, both searches end inside it and offset_cal
+       is 0.69 and 0.67 mV (note on the offset near the ends of the trim range).
    * - F2
      - The static row trimmed with an exact comparator and no mismatch.
      - serious
@@ -128,10 +137,10 @@ run that covers it. A run named as still to come has not been made, and its row 
      - The comparator's latch and two servo devices passed 3.63 V, and the stress scan could not
        see it.
      - moderate
-     - The scan reads native time points and the body. The comparator, up shifters, bias, servo
-       and OTA enable were changed (notes ``cmp-stress`` and ``rating-*``).
-     - Rows ``rating`` and ``rating_cold_high``. Still open by a few millivolts, listed on
-       ``signoff/pending``.
+     - The scan reads native time points and the body. The comparator, up shifters, bias, servo,
+       OTA enable and the DAC's bit inverters were changed (notes ``cmp-stress`` and
+       ``rating-*``).
+     - Rows ``rating`` and ``rating_cold_high``, both met (figures in the README).
    * - F5
      - Mutations of the measurement code left its tests green.
      - serious

@@ -90,12 +90,20 @@ drawn from the current GDS by `scripts/layout_png.py`.
 What is not built yet or not met is listed in `signoff/pending`:
 
 - the Python error and noise model, its model bench and its 200 mismatch draws
-- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the three
-  planted faults that go with the model, the bias start-up and the logic
-- the device rating at the crossing ss, -40 C, 3.6 V, missed by 2 mV on a DAC bit inverter
-- the block benches' crossing runs, a cal run with an offset placed near each end of the trim
-  range, and DC benches whose controls come through the up shifters
-- the CPU time of the benches, which grew with the drawn core, the x trim and the unit-instance DAC
+- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the two
+  planted faults that go with the model and the logic
+- two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at
+  ss, -40 C, 3.0 V, which leaves the quads 2 and 22 mV short of their 0.15 V triode margin, and
+  the comparator's decision delay at ss, 85 C, 3.0 V (24.3 ns against 20 ns, every decision
+  right)
+- DC, AC and noise benches whose controls come through the up shifters, which three attempts
+  could not make converge to the right state
+- the CPU time of the benches, which grew with the drawn core, the x trim and the unit-instance
+  DAC; three tolerance and method attempts on the cal bench did not bring CI near its 30 minutes
+
+The calibration with an offset placed near each end of the trim range was run at ss_cold and
+calibrates within the limit at both ends (note on the offset near the ends of the trim range,
+`signoff/cal_ends.toml`, which CI does not run).
 
 ## Sign-off
 
