@@ -17,7 +17,10 @@ xlszp supply 0 vcm zgp vbpz vbnz ls
 xlszm supply 0 vcm zgm vbpz vbnz ls
 .ends biasing
 
-vcm_source cm 0 0.8
+* Every source starts at 0 V, so the operating point at t = 0 is the dead circuit. With the steady
+* supplies and vcm on at t = 0, the operating point of four biasing copies with en low failed at
+* ss, -40 C after gmin and source stepping (note on the start-up bench operating point).
+vcm_source cm 0 pwl(0 0 1u 0.8)
 
 * 1 us AND 1 ms RAMPS FROM A DEAD START, BIAS_EN TIED TO THE SUPPLY
 vfast fast 0 pwl(0 0 5u 0 6u {vdd})
@@ -25,9 +28,9 @@ vslow slow 0 pwl(0 0 5u 0 1005u {vdd})
 xfast fast fast cm biasing
 xslow slow slow cm biasing
 
-* BIAS_EN TOGGLED AT 3.0 V AND 3.6 V
-vlow low 0 3.0
-vhigh high 0 3.6
+* BIAS_EN TOGGLED AT 3.0 V AND 3.6 V, THE SUPPLIES UP IN 1 US AND STEADY FROM THEN
+vlow low 0 pwl(0 0 1u 3.0)
+vhigh high 0 pwl(0 0 1u 3.6)
 venlow en_low 0 pwl(0 0 20u 0 20.001u 3.0 400u 3.0 400.001u 0 600u 0 600.001u 3.0)
 venhigh en_high 0 pwl(0 0 20u 0 20.001u 3.6 400u 3.6 400.001u 0 600u 0 600.001u 3.6)
 xlow low en_low cm biasing

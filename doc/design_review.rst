@@ -183,3 +183,12 @@ run that covers it. A run named as still to come has not been made, and its row 
      - minor
      - No limit applies, since vz is fixed at 0.5 V. The datasheet states the gain input's range.
      - None.
+   * - N1
+     - A core disable within about 1 µs of an enable, while the folding nodes are still high,
+       lifts the offset DAC's tp and s5 above vdda (3.829 V, xdac.xmsp5 gate to source, in the
+       whole bench at ss_cold with vdda at 3.6 V, sign-off run of commit c43bf50, on a false
+       bias_ok).
+     - serious
+     - The false bias_ok is removed by the flag bleeds M122 and M152 in lsbias (note on a false
+       bias_ok at power-up). The DAC itself still has no clamp for such an edge; open.
+     - Row ``rating_cold_high``; listed on ``signoff/pending`` as ``dac_disable_kick``.
