@@ -557,15 +557,3 @@ C {sg13g2_pr/cap_cmim.sym} 960 3840 0 0 {name=C16 model=cap_cmim w=4e-6 l=4e-6 m
 C {lab_pin.sym} 960 3810 0 0 {name=l910 lab=okz}
 C {lab_pin.sym} 960 3870 0 0 {name=l911 lab=vss}
 T {slows the z flag edge into the ok stack} 920 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4080 0 0 {name=M122 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4050 0 1 {name=l912 lab=vdda}
-C {lab_pin.sym} -20 4080 0 0 {name=l913 lab=vmid}
-C {lab_pin.sym} 20 4110 0 1 {name=l914 lab=cax}
-C {lab_pin.sym} 20 4080 0 1 {name=l915 lab=vdda}
-T {bleed of about 50 nA, an eighth of the flag tail: with no tail current cax rests high, so okx reads out of regulation until the comparator decides} -40 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 4080 0 0 {name=M152 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 4050 0 1 {name=l916 lab=vdda}
-C {lab_pin.sym} 620 4080 0 0 {name=l917 lab=vmid}
-C {lab_pin.sym} 660 4110 0 1 {name=l918 lab=caz}
-C {lab_pin.sym} 660 4080 0 1 {name=l919 lab=vdda}
-T {the same bleed on caz} 600 4140 0 0 0.2 0.2 {}

@@ -189,6 +189,6 @@ run that covers it. A run named as still to come has not been made, and its row 
        whole bench at ss_cold with vdda at 3.6 V, sign-off run of commit c43bf50, on a false
        bias_ok).
      - serious
-     - The false bias_ok is removed by the flag bleeds M122 and M152 in lsbias (note on a false
-       bias_ok at power-up). The DAC itself still has no clamp for such an edge; open.
+     - Open. Bleeds on the flag comparators' outputs were tried and reverted (note on a false
+       bias_ok at power-up). The DAC has no clamp for such an edge.
      - Row ``rating_cold_high``; listed on ``signoff/pending`` as ``dac_disable_kick``.

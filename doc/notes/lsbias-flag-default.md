@@ -20,18 +20,19 @@ raised core_en at 2.7 µs on the false bias_ok, dropped it at 3.7 µs and calibr
   folding nodes were still high from the core's start), and their gate-drain capacitance lifted
   s5 and tp 0.23 V above vdda, where nothing discharged them.
 
-## Fix
+## First attempt, reverted
 
 M122 and M152, 0.5/100 µm PMOS with the gate at vmid (about 50 nA, an eighth of the flag tail),
-bleed cax and caz to vdda. With no tail current the flags now read out of regulation, and an
-in-regulation reading needs the comparator to sink the bleed. The bleed moves the flag's trip by
-a few mV of the gap between refx and refxl.
+bled cax and caz to vdda, so that with no tail current the flags would read out of regulation.
+`signoff sim signoff/kerquad.toml whole --corner ss_cold --at vdd=3.6 -j 1` on commit d75a702
+made it worse: 3.984 V on xservo.xm115, drain to source, ready at 25.20 µs, prod_err_pct
+0.399 %FS. The cal bench at ss_cold (`--samples 0`) still gave t_cal 13.80 µs and offset_cal
+0.711 mV, and the ls bench at tt gave 4.01 %. The waveforms of that run were not read for want
+of time, so the cause of the new peak is not known. The bleeds were taken out again; the
+schematic is that of commit c43bf50.
 
-The DAC's exposure to a disable edge within about 1 µs of an enable stays open (design review
-table, finding N1): a clamp of tp and tm to vdda while disabled would also pull the x follower's
-node through the x trim DAC, and was not tried.
+## Open
 
-## Runs
-
-Startup bench at ss_cold: the operating point failed in the same sign-off run; see the note on the
-start-up bench operating point. Runs of this fix are listed in the closing table below.
+rating_cold_high stands on signoff/pending with its best figure, 3.829 V (sign-off run of commit
+c43bf50). Next to try: hold the ok stack until the flag comparators have had their tail current
+for a fixed time, or a clamp of the DAC's tp and tm while disabled (design review table, N1).
