@@ -19,7 +19,7 @@ xlszm supply 0 vcm zgm vbpz vbnz ls
 
 * Every source starts at 0 V, so the operating point at t = 0 is the dead circuit. With the steady
 * supplies and vcm on at t = 0, the operating point of four biasing copies with en low failed at
-* ss, -40 C after gmin and source stepping (note on the start-up bench operating point).
+* ss, -40 C after gmin and source stepping (note "startup bench: operating point failed at ss, -40 C").
 vcm_source cm 0 pwl(0 0 1u 0.8)
 
 * 1 us AND 1 ms RAMPS FROM A DEAD START, BIAS_EN TIED TO THE SUPPLY
