@@ -494,7 +494,7 @@ T {and: x in regulation} 920 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 3120 0 0 {name=M85 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 3090 0 1 {name=l311 lab=g2}
 C {lab_pin.sym} 1260 3120 0 0 {name=l312 lab=okz}
-C {lab_pin.sym} 1300 3150 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 1300 3150 0 1 {name=l313 lab=g3}
 C {lab_pin.sym} 1300 3120 0 1 {name=l314 lab=vss}
 T {and: z in regulation} 1240 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 3120 0 0 {name=C9 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
@@ -557,3 +557,29 @@ C {sg13g2_pr/cap_cmim.sym} 960 3840 0 0 {name=C16 model=cap_cmim w=4e-6 l=4e-6 m
 C {lab_pin.sym} 960 3810 0 0 {name=l910 lab=okz}
 C {lab_pin.sym} 960 3870 0 0 {name=l911 lab=vss}
 T {slows the z flag edge into the ok stack} 920 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4080 0 0 {name=M90 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4050 0 1 {name=l912 lab=g3}
+C {lab_pin.sym} -20 4080 0 0 {name=l913 lab=okd}
+C {lab_pin.sym} 20 4110 0 1 {name=l914 lab=vss}
+C {lab_pin.sym} 20 4080 0 1 {name=l915 lab=vss}
+T {and: flag comparators biased for about 3 us} -40 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 4080 0 0 {name=M91 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 4050 0 1 {name=l916 lab=vdda}
+C {lab_pin.sym} 300 4080 0 0 {name=l917 lab=vgt}
+C {lab_pin.sym} 340 4110 0 1 {name=l918 lab=okd}
+C {lab_pin.sym} 340 4080 0 1 {name=l919 lab=vdda}
+T {a quarter of the tail mirror, so okd ramps only once ib_ptat flows} 280 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 4080 0 0 {name=M92 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 4050 0 1 {name=l920 lab=okd}
+C {lab_pin.sym} 620 4080 0 0 {name=l921 lab=enb}
+C {lab_pin.sym} 660 4110 0 1 {name=l922 lab=vss}
+C {lab_pin.sym} 660 4080 0 1 {name=l923 lab=vss}
+T {empties okd with en low} 600 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 4080 0 0 {name=C17 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 4050 0 0 {name=l924 lab=okd}
+C {lab_pin.sym} 960 4110 0 0 {name=l925 lab=vss}
+T {0.73 pF: 0.2 uA reaches M90 threshold in 3 us at ss, -40 C} 920 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 4080 0 0 {name=C18 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 4050 0 0 {name=l926 lab=g3}
+C {lab_pin.sym} 1280 4110 0 0 {name=l927 lab=vss}
+T {stack node, no DC path while M90 is off} 1240 4140 0 0 0.2 0.2 {}

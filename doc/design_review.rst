@@ -189,6 +189,10 @@ run that covers it. A run named as still to come has not been made, and its row 
        whole bench at ss_cold with vdda at 3.6 V, sign-off run of commit c43bf50, on a false
        bias_ok).
      - serious
-     - Open. Bleeds on the flag comparators' outputs were tried and reverted (note on a false
-       bias_ok at power-up). The DAC has no clamp for such an edge.
+     - The false bias_ok is closed in lsbias: the ok stack waits about 2 µs after the flag
+       comparators' tail current appears (M90 to M92, C17), and the whole bench at ss_cold,
+       3.6 V then read 3.625 V on xcmp.xmq3 (``signoff sim ... whole --corner ss_cold --at
+       vdd=3.6`` on the schematic with the extracted core; note on a false bias_ok at power-up).
+       Bleeds on the flag comparators' outputs were tried first and reverted. Open: the DAC has
+       no clamp for a disable within about 1 µs of an enable, and no bench drives one.
      - Row ``rating_cold_high``; listed on ``signoff/pending`` as ``dac_disable_kick``.

@@ -98,10 +98,10 @@ What is not built yet or not met is listed in `signoff/pending`:
   right)
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
-- the device rating at ss, -40 C, 3.6 V: in the sign-off run of commit c43bf50 a false bias_ok at
-  power-up made the SAR drop core_en while the core's folding nodes were high, and the offset
-  DAC's tp and s5 rose to 3.829 V (note on a false bias_ok at power-up); the startup bench's
-  operating point at ss_cold failed in the same run and its deck now starts from a dead circuit
+- the offset DAC has no clamp for a core disable within about 1 µs of an enable, which lifts
+  its tp and s5 above vdda (3.829 V at ss_cold, 3.6 V in the sign-off run of commit c43bf50,
+  reached then through a false bias_ok at power-up that lsbias now prevents; note on a false
+  bias_ok at power-up); no bench drives such a short en pulse
 - the CPU time of the benches, which grew with the drawn core, the x trim and the unit-instance
   DAC; three tolerance and method attempts on the cal bench did not bring CI near its 30 minutes
 

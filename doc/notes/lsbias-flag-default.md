@@ -31,8 +31,27 @@ made it worse: 3.984 V on xservo.xm115, drain to source, ready at 25.20 µs, pro
 of time, so the cause of the new peak is not known. The bleeds were taken out again; the
 schematic is that of commit c43bf50.
 
+## Fix
+
+The ok stack gains a fourth series device, M90, whose gate okd is a 0.73 pF MIM (C17) charged
+by M91, a 1/4 µm PMOS on the tail mirror's gate vgt. okd therefore ramps only once ib_ptat flows,
+at about 0.3 V/µs at ss, -40 C, and M92 empties it while en is low. The flags are read only
+after the flag comparators have had their tail current for about 2 µs, four times the 0.5 µs
+that cax took to reach vdda. C18 (24 fF) sits on the new stack node g3, like C11 and C12.
+
+- A bench of bias and lsbias alone at ss, -40 C, 3.6 V, supply ramped in 500 ns and en at 1 µs
+  (ngspice by hand, not in the tree): before the change ok rose at 2.22 µs with iok; after it
+  okx and okz fell by 3.0 µs, okd crossed 0.8 V at 4.70 µs and ok rose at 10.75 µs, once both
+  servos were in regulation.
+- `signoff sim signoff/kerquad.toml whole --corner ss_cold --at vdd=3.6 -j 1`, schematic with the
+  extracted core, on the working tree of commit 6bc364e plus this change: servo_ok rose once, at
+  10.92 µs, core_en rose once, at 11.32 µs, ready at 24.80 µs, prod_err_pct 0.399 %FS, and the
+  largest terminal voltage was 3.625 V on xcmp.xmq3, gate to source, against 3.63 V.
+- The lsbias block bench at tt gave ok_settling_time 5.77, 7.44 and 4.77 µs at 27, -40 and
+  85 C, so the delay is shorter than the servos' own settling and does not set ok.
+
 ## Open
 
-rating_cold_high stands on signoff/pending with its best figure, 3.829 V (sign-off run of commit
-c43bf50). Next to try: hold the ok stack until the flag comparators have had their tail current
-for a fixed time, or a clamp of the DAC's tp and tm while disabled (design review table, N1).
+The DAC itself still has no clamp: a core disable while its unit sources are in triode lifts tp
+and s5 above vdda. With this fix only an en pulse shorter than about 1 µs on a running bias
+reaches that state (design review table, N1).
