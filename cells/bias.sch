@@ -274,10 +274,10 @@ C {lab_pin.sym} 660 1680 0 1 {name=l168 lab=vdda}
 T {weak pull-up, about 0.1 uA} 600 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1680 0 0 {name=M51 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1650 0 1 {name=l169 lab=npu}
-C {lab_pin.sym} 940 1680 0 0 {name=l170 lab=vmid}
+C {lab_pin.sym} 940 1680 0 0 {name=l170 lab=vss}
 C {lab_pin.sym} 980 1710 0 1 {name=l171 lab=ncmp}
 C {lab_pin.sym} 980 1680 0 1 {name=l172 lab=vdda}
-T {wide, so npu stays near vmid} 920 1740 0 0 0.2 0.2 {}
+T {gate on vss, so npu falls to one threshold and M54 is fully on at 3.0 V, -40 C} 920 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1680 0 0 {name=M52 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1650 0 1 {name=l173 lab=ncmp}
 C {lab_pin.sym} 1260 1680 0 0 {name=l174 lab=vmid}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 660 1890 0 1 {name=l185 lab=vdda}
 C {lab_pin.sym} 620 1920 0 0 {name=l186 lab=npu}
 C {lab_pin.sym} 660 1950 0 1 {name=l187 lab=nio}
 C {lab_pin.sym} 660 1920 0 1 {name=l188 lab=vdda}
-T {split drive, Vsg under vdda/2} 600 1980 0 0 0.2 0.2 {}
+T {iok pull-up, Vsg up to vdda less one threshold} 600 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1920 0 0 {name=M55 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=l189 lab=nio}
 C {lab_pin.sym} 940 1920 0 0 {name=l190 lab=vmid}

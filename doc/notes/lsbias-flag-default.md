@@ -47,6 +47,8 @@ that cax took to reach vdda. C18 (24 fF) sits on the new stack node g3, like C11
   extracted core, on the working tree of commit 6bc364e plus this change: servo_ok rose once, at
   10.92 µs, core_en rose once, at 11.32 µs, ready at 24.80 µs, prod_err_pct 0.399 %FS, and the
   largest terminal voltage was 3.625 V on xcmp.xmq3, gate to source, against 3.63 V.
+- The same whole run, repeated with the bias change of the next commit (M51's gate on vss, note
+  "bias: iok crept up at ss, -40 C, 3.0 V and a cal run stopped"), gave 3.625 V again.
 - The lsbias block bench at tt gave ok_settling_time 5.77, 7.44 and 4.77 µs at 27, -40 and
   85 C, so the delay is shorter than the servos' own settling and does not set ok.
 
