@@ -32,28 +32,28 @@ simulates its extracted netlist. The design notes are in `doc/`, the review find
 ## Results
 
 Every figure below was printed by `signoff run signoff/kerquad.toml` from `.ci/run` on a clean
-clone of commit e6cf85f with an empty HOME (SIGNOFF OPEN for kerquad, SIGNOFF PASS for core, 53
-minutes for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff,
-3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads) with the other
+clone of commit c46ab73 with an empty HOME (SIGNOFF OPEN for kerquad, SIGNOFF PASS for core,
+105 minutes for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+-40 C) and ff_hot (ff, 3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads) with the other
 blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
 schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
 for is given, and the project's own rows follow the locked ones.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 2 %FS | 0.8073 %FS | tt | met |
-| function | ≤ 2 %FS | 1.21 %FS | ff_hot | met |
-| offset_cal | ≤ 4 mV | 1.356 mV | tt sample 9 | met |
-| offset_raw | reported | 6.964 mV | ff_hot sample 7 | reported |
+| function_tt | ≤ 2 %FS | 0.3883 %FS | tt | met |
+| function | ≤ 2 %FS | 0.3883 %FS | tt | met |
+| offset_cal | ≤ 4 mV | 1.396 mV | ff_hot sample 4 | met |
+| offset_raw | reported | 8.897 mV | ff_hot sample 8 | reported |
 | t_cal | ≤ 15 µs | 13.8 µs | tt | met |
-| power | ≤ 1.5 mW | 1.36 mW | tt | met |
-| static_err | ≤ 2 %FS | 1.07 %FS | ss_cold temp=-40 | met |
-| static_mismatch | ≤ 2 %FS | 1.579 %FS | ff_hot sample 2 | met |
-| bw_x | ≥ 1 MHz | 1.717 MHz | ss_cold temp=85 | met |
-| pm_dm | ≥ 55 deg | 85.4 deg | ff_hot temp=85 | met |
-| pm_cm | ≥ 55 deg | 80.36 deg | ff_hot temp=-40 | met |
-| dr | ≥ 60 dB | 60.83 dB | ss_cold temp=85 | met |
-| ls_stability | ≤ 10 % | 5.027 % | ff_hot temp=85 | met |
+| power | ≤ 1.5 mW | 1.351 mW | tt | met |
+| static_err | ≤ 2 %FS | 1.093 %FS | ss_cold temp=-40 | met |
+| static_mismatch | ≤ 2 %FS | 1.998 %FS | ss_cold sample 7 | met |
+| bw_x | ≥ 1 MHz | 2.048 MHz | ss_cold temp=85 | met |
+| pm_dm | ≥ 55 deg | 85.41 deg | ff_hot temp=85 | met |
+| pm_cm | ≥ 55 deg | 79.74 deg | ff_hot temp=-40 | met |
+| dr | ≥ 60 dB | 60.85 dB | ss_cold temp=85 | met |
+| ls_stability | ≤ 10 % | 6.576 % | ff_hot temp=85 | met |
 | bias_startup | ≥ 1 | 1 | ff_hot | met |
 | model_agreement | ≤ 0.3 %FS | none |  | open, not built |
 | logic_bench | ≤ 0 | none |  | open, not built |
@@ -63,26 +63,25 @@ for is given, and the project's own rows follow the locked ones.
 | flow_setup_fast | ≥ 0 ns | none |  | open, not built |
 | flow_hold_fast | ≥ 0 ns | none |  | open, not built |
 | flow_route | ≤ 0 | none |  | open, not built |
-| thd | ≤ -46 dBc | -53.24 dBc | ss_cold | stretch, met |
-| drift | ≤ 2 mV | 0.2687 mV | tt sample 4 | stretch, met |
+| thd | ≤ -46 dBc | -52.92 dBc | ss_cold | stretch, met |
+| drift | ≤ 2 mV | 0.5351 mV | tt sample 4 | stretch, met |
 | *project's own* | | | | |
-| search_headroom | ≥ 2 codes | 25 codes | ff_hot sample 7 | met |
+| search_headroom | ≥ 2 codes | 24 codes | ff_hot sample 8 | met |
 | rating | ≤ 3.63 V | 3.626 V | ff_hot | met |
-| rating_cold_high | ≤ 3.63 V | 3.632 V | ss_cold vdd=3.6 | missed, pending |
-| cascode_headroom | ≥ 250 mV | 258.7 mV | ff_hot temp=85 vdd=3.0 | met |
-| sink_headroom | ≥ 350 mV | 378.4 mV | ss_cold temp=85 vdd=3.0 | met |
-| bw_x_low_supply | ≥ 1 MHz | 1.717 MHz | ss_cold temp=85 vdd=3.0 | met |
-| static_err_low_supply | ≤ 2 %FS | 0.9187 %FS | ss_cold temp=85 vdd=3.0 | met |
-| ls_stability_low_supply | ≤ 10 % | 4.79 % | ff_hot temp=85 vdd=3.0 | met |
+| rating_cold_high | ≤ 3.63 V | 3.625 V | ss_cold vdd=3.6 | met |
+| cascode_headroom | ≥ 250 mV | 258.2 mV | ff_hot temp=85 vdd=3.0 | met |
+| sink_headroom | ≥ 350 mV | 377.9 mV | ss_cold temp=85 vdd=3.0 | met |
+| bw_x_low_supply | ≥ 1 MHz | 2.048 MHz | ss_cold temp=85 vdd=3.0 | met |
+| static_err_low_supply | ≤ 2 %FS | 0.9206 %FS | ss_cold temp=85 vdd=3.0 | met |
+| ls_stability_low_supply | ≤ 10 % | 6.726 % | ff_hot temp=85 vdd=3.0 | met |
 
 signoff/core.toml judges the drawn core alone: zero DRC errors, an LVS match, capacitance-only
-extraction and core_static met (0.59, 0.77 and 0.50 %FS at tt, ss_cold and ff_hot), and its
+extraction and core_static met (0.60, 0.78 and 0.50 %FS at tt, ss_cold and ff_hot), and its
 planted fault (the output quad's gates exchanged in the layout script) fails lvs.
 
 The datasheet in `doc/datasheet.md` lists the figures per corner. `scripts/plots.py` draws
-`doc/img/static_tt.png` from the static bench's tt, 27 C raw file of the sign-off run of commit
-e6cf85f and `doc/img/calibration_tt.png` from `signoff sim signoff/kerquad.toml cal --corner tt
---samples 0` at commit efb5d62, whose circuit is the present one. `doc/img/core_layout.png` is
+`doc/img/static_tt.png` and `doc/img/calibration_tt.png` from the static bench's tt, 27 C raw
+file and the cal bench's tt raw file of the sign-off run of commit c46ab73. `doc/img/core_layout.png` is
 drawn from the current GDS by `scripts/layout_png.py`.
 
 ## Open items
@@ -155,7 +154,9 @@ shared the eight cores, so they read high. The budgets are the plan's.
 
 The cal figure at ss_cold is the mean of eleven runs (118 CPU minutes, `signoff sim ... cal
 --corner ss_cold --samples 10`). The main bench, whole, takes about six and a half minutes at tt.
-The whole of CI took 53 minutes.
+The table was measured at commit efb5d62 and not since. The whole of CI
+took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in the kerquad
+spec group), on an otherwise idle 8-core machine.
 
 ## Layout of the tree
 

@@ -71,40 +71,39 @@ follows 1/vz within 5 % over that range.
 
 | Row | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt | %FS | 0.8073 |  |  |
-| function | %FS | 0.8073 | 0.5363 | 1.21 |
-| offset_cal | mV | 0.1743 to 1.356 | 0.4191 to 0.7819 | 0.3134 to 1.183 |
-| offset_raw | mV | 0.7635 to 6.291 | 0.513 to 5.083 | 1.124 to 6.964 |
+| function_tt | %FS | 0.3883 |  |  |
+| function | %FS | 0.3883 | 0.3301 | 0.3549 |
+| offset_cal | mV | 0.1643 to 1.382 | 0.08129 to 1.23 | 9.271e-05 to 1.396 |
+| offset_raw | mV | 0.4539 to 8.113 | 0.3475 to 6.473 | 0.6793 to 8.897 |
 | t_cal | us | 13.8 | 13.8 | 13.8 |
-| power | mW | 1.36 |  |  |
-| static_err | %FS | 0.8656 to 1.055 | 0.9187 to 1.07 | 0.8141 to 0.9818 |
-| static_mismatch | %FS | 0.7807 to 1.338 | 0.9244 to 1.515 | 0.7302 to 1.579 |
-| bw_x | MHz | 2.089 to 2.836 | 1.717 to 2.239 | 2.541 to 3.488 |
-| pm_dm | deg | 88.97 to 89.76 | 87.97 to 92 | 85.4 to 86.08 |
-| pm_cm | deg | 80.67 to 80.82 | 80.75 to 81.05 | 80.36 to 80.5 |
-| dr | dB | 60.97 to 65.27 | 60.83 to 64.82 | 61.14 to 65.44 |
-| ls_stability | % | 2.672 to 3.669 | 1.151 to 2.802 | 4.664 to 5.027 |
+| power | mW | 1.351 |  |  |
+| static_err | %FS | 0.8659 to 1.073 | 0.9206 to 1.093 | 0.8134 to 0.9966 |
+| static_mismatch | %FS | 0.7832 to 1.606 | 0.7904 to 1.998 | 0.5543 to 1.67 |
+| bw_x | MHz | 2.545 to 3.261 | 2.048 to 2.584 | 3.161 to 4.138 |
+| pm_dm | deg | 89.03 to 90.06 | 88.61 to 92.1 | 85.41 to 86.3 |
+| pm_cm | deg | 80.07 to 80.37 | 80.16 to 80.66 | 79.74 to 80.02 |
+| dr | dB | 60.98 to 65.32 | 60.85 to 64.88 | 61.15 to 65.48 |
+| ls_stability | % | 2.732 to 4.003 | 1.141 to 3.134 | 5.424 to 6.576 |
 | bias_startup |  | 1 | 1 | 1 |
-| thd | dBc | -57.18 | -53.24 | -59.77 |
-| drift | mV | 0.047 to 0.2687 |  |  |
-| search_headroom |  | 27 to 30 | 27 to 30 | 25 to 30 |
-| rating | V | 3.327 | 3.025 | 3.626 |
-| rating_cold_high | V |  | 3.632 |  |
-| cascode_headroom | mV |  | 289.8 | 258.7 |
-| sink_headroom | mV |  | 378.4 | 406.8 |
-| bw_x_low_supply | MHz |  | 1.717 | 2.506 |
-| static_err_low_supply | %FS |  | 0.9187 | 0.8284 |
-| ls_stability_low_supply | % |  |  | 4.79 |
+| thd | dBc | -57.06 | -52.92 | -59.75 |
+| drift | mV | 0.1624 to 0.5351 |  |  |
+| search_headroom |  | 25 to 31 | 25 to 31 | 24 to 30 |
+| rating | V | 3.324 | 3.02 | 3.626 |
+| rating_cold_high | V |  | 3.625 |  |
+| cascode_headroom | mV |  | 290.2 | 258.2 |
+| sink_headroom | mV |  | 377.9 | 406.9 |
+| bw_x_low_supply | MHz |  | 2.048 | 3.117 |
+| static_err_low_supply | %FS |  | 0.9206 | 0.8288 |
+| ls_stability_low_supply | % |  |  | 6.726 |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| full-scale output of the best fit, whole bench (mV) | 256.3 | 250.9 | 266.7 |
-| enable to ready with bias_en and en together, whole bench (µs) | 21.0 | 25.8 | 18.5 |
-| core_static, the drawn core alone (%FS) | 0.59 | 0.77 | 0.50 |
+| full-scale output of the best fit, whole bench (mV) | 254.2 | 248.7 | 263.8 |
+| enable to ready with bias_en and en together, whole bench (µs) | 21.1 | 25.9 | 18.6 |
+| core_static, the drawn core alone (%FS) | 0.60 | 0.78 | 0.50 |
 
 The first table was made by `scripts/datasheet_table.py` from the `values.csv` of the sign-off
-run of commit e6cf85f named in the README, and the second was read from the post logs of the same
+run of commit c46ab73 named in the README, and the second was read from the post logs of the same
 run and of its core configuration. Every figure comes from benches that simulate the extracted
 core. Rows with a range give the spread over temperature or mismatch samples at that corner; the
-crossing rows (the last five) run at 85 C and 3.0 V, or at 3.6 V for rating_cold_high, which is
-missed by 2 mV and stands on `signoff/pending`.
+crossing rows (rating_cold_high and the five after it) run at 85 C and 3.0 V, or at 3.6 V for rating_cold_high.
