@@ -562,7 +562,7 @@ C {lab_pin.sym} 20 4050 0 1 {name=l912 lab=g3}
 C {lab_pin.sym} -20 4080 0 0 {name=l913 lab=okd}
 C {lab_pin.sym} 20 4110 0 1 {name=l914 lab=vss}
 C {lab_pin.sym} 20 4080 0 1 {name=l915 lab=vss}
-T {and: flag comparators biased for about 3 us} -40 4140 0 0 0.2 0.2 {}
+T {and: okd, about 2.5 us after iok at ss, -40 C} -40 4140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 4080 0 0 {name=M91 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 4050 0 1 {name=l916 lab=vdda}
 C {lab_pin.sym} 300 4080 0 0 {name=l917 lab=vgt}
@@ -578,7 +578,7 @@ T {empties okd with en low} 600 4140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 4080 0 0 {name=C17 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 4050 0 0 {name=l924 lab=okd}
 C {lab_pin.sym} 960 4110 0 0 {name=l925 lab=vss}
-T {0.73 pF: 0.2 uA reaches M90 threshold in 3 us at ss, -40 C} 920 4140 0 0 0.2 0.2 {}
+T {0.73 pF: 0.2 uA takes it to 0.8 V in about 3 us at ss, -40 C} 920 4140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 4080 0 0 {name=C18 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 4050 0 0 {name=l926 lab=g3}
 C {lab_pin.sym} 1280 4110 0 0 {name=l927 lab=vss}

@@ -189,8 +189,8 @@ run that covers it. A run named as still to come has not been made, and its row 
        whole bench at ss_cold with vdda at 3.6 V, sign-off run of commit c43bf50, on a false
        bias_ok).
      - serious
-     - The false bias_ok is closed in lsbias: the ok stack waits about 2 µs after the flag
-       comparators' tail current appears (M90 to M92, C17), and the whole bench at ss_cold,
+     - The false bias_ok is closed in lsbias: the ok stack waits about 2.5 µs after iok, on a
+       ramp started by the flag comparators' tail current (M90 to M92, C17), and the whole bench at ss_cold,
        3.6 V then read 3.625 V on xcmp.xmq3 (``signoff sim ... whole --corner ss_cold --at
        vdd=3.6`` on the schematic with the extracted core; note on a false bias_ok at power-up).
        Bleeds on the flag comparators' outputs were tried first and reverted. Open: the DAC has

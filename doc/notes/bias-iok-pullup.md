@@ -35,5 +35,5 @@ vdda while the flag is low).
   at -40, 27 and 85 C; on the 1 µs supply ramp iok rose at 1.30 µs, with ib_ptat at 102 % of its
   final value.
 
-Whether the rerun of sample 9 calibrates within the limits was not waited for; the sign-off run
-that follows this commit reads it.
+In the sign-off run of commit c46ab73 (`.ci/run` on a clean clone) sample 9 at ss_cold ran
+through: offset_cal 0.428 mV, static_mismatch 1.541 %FS, search_headroom 27 codes.

@@ -36,8 +36,7 @@ schematic is that of commit c43bf50.
 The ok stack gains a fourth series device, M90, whose gate okd is a 0.73 pF MIM (C17) charged
 by M91, a 1/4 µm PMOS on the tail mirror's gate vgt. okd therefore ramps only once ib_ptat flows,
 at about 0.3 V/µs at ss, -40 C, and M92 empties it while en is low. The flags are read only
-after the flag comparators have had their tail current for about 2 µs, four times the 0.5 µs
-that cax took to reach vdda. C18 (24 fF) sits on the new stack node g3, like C11 and C12.
+about 2.5 µs after iok rises, five times the 0.5 µs that cax took to reach vdda. C18 (24 fF) sits on the new stack node g3, like C11 and C12.
 
 - A bench of bias and lsbias alone at ss, -40 C, 3.6 V, supply ramped in 500 ns and en at 1 µs
   (ngspice by hand, not in the tree): before the change ok rose at 2.22 µs with iok; after it
