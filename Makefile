@@ -4,7 +4,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout test signoff plots crossings clean
+.PHONY: all netlists rtl layout test signoff plots crossings cal-ends clean
 
 all: netlists rtl layout
 
@@ -51,6 +51,10 @@ plots: all
 # block benches at the crossings, two ngspice runs at a time; the table lands in build/crossings
 crossings: netlists
 	$(PYTHON) scripts/crossing.py -j 2
+
+# calibration with an offset near each end of the trim range, at ss_cold; results in build/cal_ends/spec
+cal-ends: all
+	signoff sim benches/cal_ends.toml cal_ends_low cal_ends_high --corner ss_cold -j 2 --out $(BUILD)/cal_ends
 
 clean:
 	rm -rf $(BUILD)
