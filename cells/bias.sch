@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 690 0 1 {name=l65 lab=vgp}
 C {lab_pin.sym} -20 720 0 0 {name=l66 lab=vmid}
 C {lab_pin.sym} 20 750 0 1 {name=l67 lab=ninj}
 C {lab_pin.sym} 20 720 0 1 {name=l68 lab=vss}
-T {vmid stack for R6} -40 780 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} -40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 720 0 0 {name=M13 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 690 0 1 {name=l69 lab=vgn}
 C {lab_pin.sym} 300 720 0 0 {name=l70 lab=enb}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1620 690 0 1 {name=l83 lab=vga}
 C {lab_pin.sym} 1580 720 0 0 {name=l84 lab=vmid}
 C {lab_pin.sym} 1620 750 0 1 {name=l85 lab=nq2}
 C {lab_pin.sym} 1620 720 0 1 {name=l86 lab=vss}
-T {vmid cascode for R6} 1560 780 0 0 0.2 0.2 {}
+T {vmid cascode, holds the 3.63 V terminal rating} 1560 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=M23 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l87 lab=vdda}
 C {lab_pin.sym} -20 960 0 0 {name=l88 lab=vga}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l111 lab=no_ota}
 C {lab_pin.sym} -20 1200 0 0 {name=l112 lab=vmid}
 C {lab_pin.sym} 20 1230 0 1 {name=l113 lab=ib_ota}
 C {lab_pin.sym} 20 1200 0 1 {name=l114 lab=vdda}
-T {vmid cascode, also R6} -40 1260 0 0 0.2 0.2 {}
+T {vmid cascode, also the 3.63 V terminal rating} -40 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=M63 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1170 0 1 {name=l115 lab=vdda}
 C {lab_pin.sym} 300 1200 0 0 {name=l116 lab=vgp}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 660 1170 0 1 {name=l119 lab=no_cmfb}
 C {lab_pin.sym} 620 1200 0 0 {name=l120 lab=vmid}
 C {lab_pin.sym} 660 1230 0 1 {name=l121 lab=ib_cmfb}
 C {lab_pin.sym} 660 1200 0 1 {name=l122 lab=vdda}
-T {vmid cascode, also R6} 600 1260 0 0 0.2 0.2 {}
+T {vmid cascode, also the 3.63 V terminal rating} 600 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=M66 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 1 {name=l123 lab=vdda}
 C {lab_pin.sym} 940 1200 0 0 {name=l124 lab=vga}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 1300 1170 0 1 {name=l127 lab=no_dac}
 C {lab_pin.sym} 1260 1200 0 0 {name=l128 lab=vmid}
 C {lab_pin.sym} 1300 1230 0 1 {name=l129 lab=ib_dac}
 C {lab_pin.sym} 1300 1200 0 1 {name=l130 lab=vdda}
-T {vmid cascode, also R6} 1240 1260 0 0 0.2 0.2 {}
+T {vmid cascode, also the 3.63 V terminal rating} 1240 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=M69 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l131 lab=vdda}
 C {lab_pin.sym} 1580 1200 0 0 {name=l132 lab=vgp}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 20 1650 0 1 {name=l159 lab=no_ok}
 C {lab_pin.sym} -20 1680 0 0 {name=l160 lab=vmid}
 C {lab_pin.sym} 20 1710 0 1 {name=l161 lab=vok}
 C {lab_pin.sym} 20 1680 0 1 {name=l162 lab=vdda}
-T {vmid cascode, also R6} -40 1740 0 0 0.2 0.2 {}
+T {vmid cascode, also the 3.63 V terminal rating} -40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 320 1680 0 0 {name=R5 w=0.5e-6 l=215e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1650 0 0 {name=l163 lab=vok}
 C {lab_pin.sym} 320 1710 0 0 {name=l164 lab=vss}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1300 1650 0 1 {name=l173 lab=ncmp}
 C {lab_pin.sym} 1260 1680 0 0 {name=l174 lab=vmid}
 C {lab_pin.sym} 1300 1710 0 1 {name=l175 lab=ncl}
 C {lab_pin.sym} 1300 1680 0 1 {name=l176 lab=vss}
-T {vmid stack for R6} 1240 1740 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 1240 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1680 0 0 {name=M53 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1650 0 1 {name=l177 lab=ncl}
 C {lab_pin.sym} 1580 1680 0 0 {name=l178 lab=vok}
@@ -309,13 +309,13 @@ C {lab_pin.sym} 980 1890 0 1 {name=l189 lab=nio}
 C {lab_pin.sym} 940 1920 0 0 {name=l190 lab=vmid}
 C {lab_pin.sym} 980 1950 0 1 {name=l191 lab=iok}
 C {lab_pin.sym} 980 1920 0 1 {name=l192 lab=vdda}
-T {vmid stack for R6} 920 1980 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 920 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1920 0 0 {name=M56 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1890 0 1 {name=l193 lab=iok}
 C {lab_pin.sym} 1260 1920 0 0 {name=l194 lab=vmid}
 C {lab_pin.sym} 1300 1950 0 1 {name=l195 lab=nin}
 C {lab_pin.sym} 1300 1920 0 1 {name=l196 lab=vss}
-T {vmid stack for R6} 1240 1980 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 1240 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1920 0 0 {name=M57 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1890 0 1 {name=l197 lab=nin}
 C {lab_pin.sym} 1580 1920 0 0 {name=l198 lab=ncl}

@@ -76,7 +76,7 @@ C {lab_pin.sym} 980 210 0 1 {name=l37 lab=vgc}
 C {lab_pin.sym} 940 240 0 0 {name=l38 lab=vmid}
 C {lab_pin.sym} 980 270 0 1 {name=l39 lab=nch}
 C {lab_pin.sym} 980 240 0 1 {name=l40 lab=vss}
-T {vmid cascode for R6} 920 300 0 0 0.2 0.2 {}
+T {vmid cascode, holds the 3.63 V terminal rating} 920 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 240 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 210 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 1260 240 0 0 {name=l42 lab=vgc}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 660 690 0 1 {name=l73 lab=vgt}
 C {lab_pin.sym} 620 720 0 0 {name=l74 lab=vmid}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=nt1}
 C {lab_pin.sym} 660 720 0 1 {name=l76 lab=vss}
-T {vmid cascode for R6} 600 780 0 0 0.2 0.2 {}
+T {vmid cascode, holds the 3.63 V terminal rating} 600 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 720 0 0 {name=M18 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 1 {name=l77 lab=vdda}
 C {lab_pin.sym} 940 720 0 0 {name=l78 lab=vgt}
@@ -478,7 +478,7 @@ C {lab_pin.sym} 340 3090 0 1 {name=l299 lab=okn}
 C {lab_pin.sym} 300 3120 0 0 {name=l300 lab=vmid}
 C {lab_pin.sym} 340 3150 0 1 {name=l301 lab=gtop}
 C {lab_pin.sym} 340 3120 0 1 {name=l302 lab=vss}
-T {vmid stack for R6} 280 3180 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 280 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 3120 0 0 {name=M83 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3090 0 1 {name=l303 lab=gtop}
 C {lab_pin.sym} 620 3120 0 0 {name=l304 lab=iok}
@@ -516,13 +516,13 @@ C {lab_pin.sym} 660 3330 0 1 {name=l323 lab=go1}
 C {lab_pin.sym} 620 3360 0 0 {name=l324 lab=vmid}
 C {lab_pin.sym} 660 3390 0 1 {name=l325 lab=ok}
 C {lab_pin.sym} 660 3360 0 1 {name=l326 lab=vdda}
-T {vmid stack for R6} 600 3420 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 600 3420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 3360 0 0 {name=M88 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3330 0 1 {name=l327 lab=ok}
 C {lab_pin.sym} 940 3360 0 0 {name=l328 lab=vmid}
 C {lab_pin.sym} 980 3390 0 1 {name=l329 lab=go2}
 C {lab_pin.sym} 980 3360 0 1 {name=l330 lab=vss}
-T {vmid stack for R6} 920 3420 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 920 3420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 3360 0 0 {name=M89 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 3330 0 1 {name=l331 lab=go2}
 C {lab_pin.sym} 1260 3360 0 0 {name=l332 lab=gtop}

@@ -49,13 +49,13 @@ C {lab_pin.sym} 340 210 0 1 {name=l21 lab=np}
 C {lab_pin.sym} 300 240 0 0 {name=l22 lab=vmid}
 C {lab_pin.sym} 340 270 0 1 {name=l23 lab=calb}
 C {lab_pin.sym} 340 240 0 1 {name=l24 lab=vdda}
-T {vmid stack for R6} 280 300 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 280 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 240 0 0 {name=M7 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=l25 lab=calb}
 C {lab_pin.sym} 620 240 0 0 {name=l26 lab=vmid}
 C {lab_pin.sym} 660 270 0 1 {name=l27 lab=nn}
 C {lab_pin.sym} 660 240 0 1 {name=l28 lab=vss}
-T {vmid stack for R6} 600 300 0 0 0.2 0.2 {}
+T {vmid stack, holds the 3.63 V terminal rating} 600 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 240 0 0 {name=M8 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l29 lab=nn}
 C {lab_pin.sym} 940 240 0 0 {name=l30 lab=cal}
