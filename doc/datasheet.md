@@ -24,7 +24,7 @@ with the other blocks as schematics carrying estimated wire loads.
 | bias_en | input | vddd | starts the bias generator and the shift servo |
 | en | input | vddd | powers the core and starts calibration |
 | ready | output | vddd | calibration done, output valid |
-| trim5 to trim0 | output | vddd | offset trim code readback |
+| trim5 to trim0 | output | vddd | offset trim readback, the six upper bits of the applied result |
 
 ## Operation
 
@@ -33,6 +33,12 @@ has passed an absolute threshold (60 to 65 % of its nominal value) and both serv
 regulation. After en the SAR waits until bias_ok has been high for 8 cycles and then runs the
 calibration below. ready then rises, and it falls again if en or bias_ok drops.
 
+Each search keeps a bit while the trimmed output is still below the comparator's threshold, so it
+ends at or below its crossing. The two searches of a pair see the comparator's offset with
+opposite signs, and the SAR applies c1 + c2 + 1 in half steps through a half-weight bit of the
+DAC, which only the applied result uses. The applied trim is therefore within half a step of the
+mean of the two crossings. The half bit is not read back on trim5 to trim0.
+
 | Phase | Cycles at 10 MHz |
 |---|---|
 | synchronise en | 2 |
@@ -40,11 +46,11 @@ calibration below. ready then rises, and it falls again if en or bias_ok drops.
 | offset search, 6 decisions of 3 settling cycles and a strobe | 24 |
 | exchange the comparator inputs, settle | 3 |
 | offset search with the decision inverted | 24 |
-| apply floor((c1 + c2 + 2)/2), y to +Yref, settle | 4 |
+| apply c1 + c2 + 1 in half steps, y to +Yref, settle | 4 |
 | x search at +Yref | 24 |
 | y to -Yref, x trim back to mid code, settle | 3 |
 | x search at -Yref | 24 |
-| apply the rounded mean of the x codes, reference off | 1 |
+| apply the x codes' c1 + c2 + 1 in half steps, reference off | 1 |
 | release the input switches and settle | 8 |
 | ready | 1 |
 | total | 138 cycles, 13.8 µs |
@@ -107,3 +113,7 @@ run of commit c46ab73 named in the README, and the second was read from the post
 run and of its core configuration. Every figure comes from benches that simulate the extracted
 core. Rows with a range give the spread over temperature or mismatch samples at that corner; the
 crossing rows (rating_cold_high and the five after it) run at 85 C and 3.0 V, or at 3.6 V for rating_cold_high.
+
+drift is a stretch row, and its trim does not come from the SAR. The drift bench finds the code at
+27 C by a DC search that reads the sign of the output at each trial, as an exact comparator would,
+applies that code plus half a step as the SAR would, and holds it at -40 C and 85 C.
