@@ -59,8 +59,8 @@ def profile(run, init, out):
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(run, copy, ignore=shutil.ignore_patterns("*.raw", "run.log", "post.log"))
     text = (copy / "run.sp").read_text()
-    start = text.index("\n.control")
-    end = text.index("\n.endc", start)
+    # the last control block runs last; a DC search's reset clears the counts before it
+    end = text.rindex("\n.endc")
     (copy / "run.sp").write_text(text[:end] + "\nrusage all\ninventory" + text[end:])
     log = copy / "profile.log"
     with log.open("w") as handle:
