@@ -1,0 +1,34 @@
+# Bench cost: device evaluations per run
+
+We count a bench's cost as ngspice prints it: Newton iterations times MOSFETs (PSP103VA devices in
+`inventory`). Unlike CPU seconds it does not move with the machine's load. `scripts/profile.py
+BENCH --corner CORNER` lets signoff write the bench's deck, reruns it with `rusage all` and
+`inventory` added to its last control block, and prints the figures below. A bench with several
+runs at a corner (temperatures, crossings) is profiled at its first run.
+
+## Baseline
+
+Commit f9d2dab (the circuit of 90aa3f8), schematics with the core extracted finger by finger,
+nominal devices, one thread a run, with other simulations sharing the 8-core machine (the
+analysis times read high by an unknown amount; the counts do not depend on it).
+
+| Bench | Corner | Equations | Accepted | Rejected | Newton iterations | MOSFETs | Evaluations | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| cal | tt | 7,039 | 19,571 | 5,037 | 78,114 | 923 | 72.1 M | 529 s |
+| cal | ss_cold | 7,039 | 19,410 | 4,861 | 77,367 | 923 | 71.4 M | 513 s |
+| whole | tt | 7,039 | 18,572 | 4,876 | 75,810 | 923 | 70.0 M | 513 s |
+| startup | tt | 4,803 | 14,871 | 11,185 | 75,807 | 584 | 44.3 M | 331 s |
+| thd | tt, -40 C | 5,163 | 5,008 | 0 | 12,375 | 683 | 8.5 M | 66 s |
+| stb | tt, -40 C | 5,167 | | | 9,980 | 683 | 6.8 M | 45 s |
+| ls | tt, -40 C | 5,163 | 1,547 | 1 | 8,133 | 683 | 5.6 M | 40 s |
+| noise | tt, -40 C | 5,163 | | | 7,009 | 683 | 4.8 M | 31 s |
+| static | tt, -40 C | 5,163 | | | 2,702 | 683 | 1.8 M | 11 s |
+| bw | tt, -40 C | 5,163 | | | 2,260 | 683 | 1.5 M | 10 s |
+
+The cal run's transient spent 412 s in device load and 65 s in factoring. `inventory` counts 923
+PSP devices where the review's count of the netlist gave 919. The static figure is the grid's DC
+sweep alone, because the trim search before it resets the counts at each trial.
+
+The sign-off runs the cal bench 33 times (three corners, ten mismatch samples each and the
+nominal run), so the cal bench is about three quarters of the CPU time of the kerquad
+configuration. The startup bench runs six times, three of them for its planted fault.
