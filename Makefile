@@ -4,9 +4,9 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout test signoff plots crossings clean
+.PHONY: all netlists rtl layout extract test signoff plots crossings clean
 
-all: netlists rtl layout
+all: netlists rtl layout extract
 
 netlists: $(NETLISTS) $(BUILD)/netlist/core.spice
 
@@ -40,6 +40,14 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
+	test -s $@
+
+# the drawn core extracted with its parallel fingers merged, the netlist that signoff takes
+extract: $(BUILD)/extract/core.spice
+
+$(BUILD)/extract/core.spice: $(BUILD)/layout/core.gds layout/extract.tcl spice/core.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl < /dev/null
 	test -s $@
 
 # datasheet plots, from a signoff sim of the static and cal benches at tt
