@@ -64,17 +64,17 @@ That copy served only this comparison and is no part of the flow.
 | pm_dm | 85 C | 89.026 deg | 84.975 deg | 89.027 deg |
 | fc_dm | 27 C | 3.2272 MHz | 3.1639 MHz | 3.2271 MHz |
 | pm_cm | 27 C | 80.336 deg | 80.173 deg | 80.336 deg |
-| bw_x | -40 C | 3.2614 MHz | 3.3839 MHz | |
-| bw_x | 27 C | 2.8406 MHz | 2.9398 MHz | |
-| bw_x | 85 C | 2.5448 MHz | 2.6332 MHz | |
-| bw_x_low_supply | 85 C, 3.0 V | 2.5268 MHz | 2.6134 MHz | |
+| bw_x | -40 C | 3.2614 MHz | 3.3839 MHz | 3.2614 MHz |
+| bw_x | 27 C | 2.8406 MHz | 2.9398 MHz | 2.8406 MHz |
+| bw_x | 85 C | 2.5448 MHz | 2.6332 MHz | 2.5448 MHz |
+| bw_x_low_supply | 85 C, 3.0 V | 2.5268 MHz | 2.6134 MHz | 2.5268 MHz |
 
 The stb rows come from `signoff sim signoff/kerquad.toml stb --corner tt -j 1` and the bw rows
 from `signoff sim signoff/kerquad.toml bw --corner tt -j 1`. With pre_layout=0 the merged
-netlist gives the finger-by-finger phase margins within 0.001 deg. As Magic writes it, pm_dm falls
-by 4 deg and bw_x rises by 3.5 %. We have not run bw with pre_layout=0. Both rows keep a wide margin to their limits (55 deg, 1 MHz), but they are judged with the kit's
-pre-layout capacitance added, and this stays open until the sign-off applies the same pre_layout
-to a given netlist.
+netlist gives the finger-by-finger phase margins within 0.001 deg and the same bandwidths. As
+Magic writes it, pm_dm falls by 4 deg and bw_x rises by 3.5 %. Both rows keep a wide margin to
+their limits (55 deg, 1 MHz), but they are judged with the kit's pre-layout capacitance added,
+and this stays open until the sign-off applies the same pre_layout to a given netlist.
 
 ## Dummies and junction areas
 
