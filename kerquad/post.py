@@ -63,6 +63,34 @@ def whole(args):
     print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
 
 
+# ENABLE PULSES
+
+def disable(args):
+    """Device stress over the whole run, and its largest value in each pulse's window (rise to next rise)."""
+    traces = raw.read(folder() / "dac_disable.raw", ["time"])
+    time = traces["time"]
+    widths = [(n + 1) * args.step for n in range(args.pulses)]
+    end = args.first + sum(widths) + args.pulses * args.gap
+    if time[-1] < end - 1e-12:
+        raise waves.WaveError(f"the transient ends at {time[-1] * 1e6:.3f} us, before the last pulse's window ends at {end * 1e6:.3f} us")
+    found = stress.devices(*stress.read_netlist(folder() / "run.sp", folder() / "cells.spice"))
+    worst = stress.largest(traces, found, np.arange(time.size))
+    for key, (volts, device) in worst.items():
+        show(f"max_{key}_v", volts)
+    print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
+
+    rise = args.first
+    for width in widths:
+        stop = rise + width + args.gap
+        rows = np.flatnonzero((time >= rise) & (time < stop))
+        if rows.size == 0:
+            raise waves.WaveError(f"no time point in the window of the {width * 1e9:.0f} ns pulse")
+        volts, device = stress.largest(traces, found, rows)["any"]
+        show(f"pulse_{width * 1e9:.0f}ns_max_v", volts)
+        print(f"pulse of {width * 1e9:.0f} ns: {volts:.3f} V on {device}")
+        rise = stop
+
+
 def code_at(traces, time, at, name="trim"):
     bits = [np.interp(at, time, traces[f"v({name}{n})"]) > 0.5 * traces[f"v({name}{n})"].max() for n in range(6)]
     return sum(int(bit) << n for n, bit in enumerate(bits))
@@ -241,6 +269,11 @@ def main(argv=None):
     calibration.add_argument("--dwell", type=float, default=0.7e-6)
     calibration.add_argument("--points", type=int, default=9)
     calibration.add_argument("--window", type=float, default=100e-9)
+    pulses = commands.add_parser("disable")
+    pulses.add_argument("--first", type=float, required=True)
+    pulses.add_argument("--step", type=float, required=True)
+    pulses.add_argument("--pulses", type=int, required=True)
+    pulses.add_argument("--gap", type=float, required=True)
     commands.add_parser("static").add_argument("--points", type=int, default=9)
     commands.add_parser("core").add_argument("--points", type=int, default=9)
     commands.add_parser("bw")
@@ -250,7 +283,7 @@ def main(argv=None):
     sine.add_argument("--frequency", type=float, default=100e3)
     sine.add_argument("--periods", type=int, default=2)
     args = parser.parse_args(argv)
-    handler = {"whole": whole, "cal": cal, "static": static, "core": core, "bw": bw, "stb": stb, "noise": noise_figure, "thd": thd}[args.bench]
+    handler = {"whole": whole, "disable": disable, "cal": cal, "static": static, "core": core, "bw": bw, "stb": stb, "noise": noise_figure, "thd": thd}[args.bench]
     try:
         handler(args)
     except (raw.RawError, product.FitError, loop.LoopError, noise.NoiseError, waves.WaveError, stress.StressError) as error:

@@ -271,3 +271,40 @@ def test_cal_with_a_missing_strobe_fails(monkeypatch, tmp_path, capsys):
     rawfile.write(tmp_path / "cal.raw", traces)
     status, _ = run(monkeypatch, tmp_path, capsys, "cal", "--grid-start", "29e-6", "--dwell", "0.6e-6")
     assert status == 1
+
+
+# ENABLE PULSES
+
+def disable_case(folder, end=None):
+    first, step, gap = 1e-6, 100e-9, 500e-9
+    rises = [first]
+    for n in range(3):
+        rises.append(rises[-1] + (n + 1) * step + gap)
+    stop = rises[-1] if end is None else end
+    time = np.arange(0, stop + 1e-12, 10e-9)
+    # b rises to 3.7 V inside the second pulse's window, and to 3.5 V inside the third
+    b = np.full(time.size, 0.2)
+    b[np.argmin(np.abs(time - (rises[1] + 150e-9)))] = 3.7
+    b[np.argmin(np.abs(time - (rises[2] + 50e-9)))] = 3.5
+    traces = {"time": time, "v(vdda)": np.full(time.size, 3.3), "v(a)": np.zeros(time.size), "v(b)": b}
+    rawfile.write(folder / "dac_disable.raw", traces)
+    (folder / "cells.spice").write_text(CELLS)
+    (folder / "run.sp").write_text("disable test deck\n.include cells.spice\nxdut vdda 0 a b pair\n")
+
+
+def test_disable_stress_by_pulse(monkeypatch, tmp_path, capsys):
+    disable_case(tmp_path)
+    status, figures = run(monkeypatch, tmp_path, capsys, "disable", "--first", "1e-6", "--step", "100e-9",
+                          "--pulses", "3", "--gap", "500e-9")
+    assert status == 0
+    assert figures["max_any_v"] == pytest.approx(3.7)
+    assert figures["pulse_100ns_max_v"] == pytest.approx(3.3)
+    assert figures["pulse_200ns_max_v"] == pytest.approx(3.7)
+    assert figures["pulse_300ns_max_v"] == pytest.approx(3.5)
+
+
+def test_disable_short_run_fails(monkeypatch, tmp_path, capsys):
+    disable_case(tmp_path, end=2e-6)
+    status, _ = run(monkeypatch, tmp_path, capsys, "disable", "--first", "1e-6", "--step", "100e-9",
+                    "--pulses", "3", "--gap", "500e-9")
+    assert status == 1
