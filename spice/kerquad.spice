@@ -77,11 +77,11 @@ xlszm vdda vss zm zgm vbpz vbnz ls
 
 * X TRIM AND Y REFERENCE
 xxcal vdda vss vcm vbpx vbnx pos_h neg_h refp refm ib_xtrim xtrimp xtrimm ndxp ndxm xcal
-xxdac vdda vss ib_xtrim core_en_h x0_h x1_h x2_h x3_h x4_h x5_h xtrimp xtrimm vmid dac
+xxdac vdda vss ib_xtrim core_en_h x0_h x1_h x2_h x3_h x4_h x5_h xtrimp xtrimm vmid vss dac
 
 * CORE AND CALIBRATION
 xcore vdda vss vcm xgp xgm yps yms zgp zgm outp outm fbp fbm ib_ota ib_cmfb core_en_h trimp trimm vmid core
-xdac vdda vss ib_dac core_en_h t0_h t1_h t2_h t3_h t4_h t5_h trimp trimm vmid dac
+xdac vdda vss ib_dac core_en_h t0_h t1_h t2_h t3_h t4_h t5_h trimp trimm vmid vss dac
 xcmp vdda vss outp outm swap_h strobe_h decision_h vmid cmp
 * ESTIMATED WIRE LOADS, ABOUT 0.1 fF PER um OF ROUTE
 xw_xps xps vss cparasitic c=30f

@@ -39,6 +39,8 @@ rd3 s3 d3 100
 rd4 s4 d4 100
 rd5 s5 d5 100
 ren sen en 100
+* half bit held low, as in the searches
+rdh 0 dh 100
 
 * OUTPUTS
 * held at the folding node level of the whole chain at tt and 27 C, the 0 V sources sense the currents
@@ -46,7 +48,7 @@ vout hold 0 {vo}
 vsp hold outp 0
 vsm hold outm 0
 
-xdac vdda 0 ib en d0 d1 d2 d3 d4 d5 outp outm vmid dac
+xdac vdda 0 ib en d0 d1 d2 d3 d4 d5 outp outm vmid dh dac
 
 .option method=gear reltol=1e-4
 .save v(d5) v(outp) v(outm) i(vsp) i(vsm) i(vdda) i(vbias) v(ib)

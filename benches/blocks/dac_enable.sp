@@ -32,13 +32,15 @@ rd4 d d4 100
 rd5 d d5 100
 ven sen 0 pwl(0 0 100n 0 101n {vdd})
 ren sen en 100
+* half bit held low, as in the searches
+rdh 0 dh 100
 
 * OUTPUTS
 vout hold 0 {vo}
 vsp hold outp 0
 vsm hold outm 0
 
-xdac vdda 0 ib en d0 d1 d2 d3 d4 d5 outp outm vmid dac
+xdac vdda 0 ib en d0 d1 d2 d3 d4 d5 outp outm vmid dh dac
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .save i(vsp) i(vsm) v(xdac.pd)

@@ -38,7 +38,7 @@ xwib ib vss cparasitic c=50f
 * and from 3 us the code steps every 400 ns as the SAR would step it: a search that keeps every
 * bit (48 56 60 62 63), the reset to mid code, a search that keeps none (16 8 4 2 1 0), the mean
 * applied (32), a search that ends below the carry (16 24 28 30 31), the reset across the carry
-* (32) and the mean applied back across it (31).
+* (32) and the mean applied back across it, 31 with the half bit (31.5).
 ven sen vss pwl(0 0 1u 0 1.001u {vddd})
 ren sen ben 100
 xupen vdda vddd vss ben en vmid lsup
@@ -67,6 +67,10 @@ xw4 d4 vss cparasitic c=30f
 rb5 sb5 b5 100
 xup5 vdda vddd vss b5 d5 vmid lsup
 xw5 d5 vss cparasitic c=30f
+vbh sbh vss pwl(0n 0 10600n 0 10601n {vddd})
+rbh sbh bh 100
+xuph vdda vddd vss bh dh vmid lsup
+xwh dh vss cparasitic c=30f
 
 * OUTPUTS
 * held at the folding node level of the trim step chain at ss, -40 C, currents sensed by 0 V sources
@@ -74,7 +78,7 @@ vout hold vss {vo}
 vsp hold outp 0
 vsm hold outm 0
 
-xdac vdda vss ib en d0 d1 d2 d3 d4 d5 outp outm vmid dac
+xdac vdda vss ib en d0 d1 d2 d3 d4 d5 outp outm vmid dh dac
 
 .option method=gear reltol=1e-4 rshunt=1e12
 
@@ -126,11 +130,11 @@ echo "dac_settle_max_ns = $&worst_settle"
 
 * LARGEST TERMINAL VOLTAGE OF EVERY DEVICE AT NATIVE TIME POINTS
 * The unit sources of a bit share all four nodes, so one entry stands for all of them.
-set device = ( xm1 xm2 xm3 xm4 xm5 xmu0 xmsp0 xmsm0 xmp0a xmp0b xmn0b xmn0a xmu1 xmsp1 xmsm1 xmp1a xmp1b xmn1b xmn1a xmu2 xmsp2 xmsm2 xmp2a xmp2b xmn2b xmn2a xmu3 xmsp3 xmsm3 xmp3a xmp3b xmn3b xmn3a xmu4 xmsp4 xmsm4 xmp4a xmp4b xmn4b xmn4a xmu5 xmsp5 xmsm5 xmp5a xmp5b xmn5b xmn5a xmcp xmcm )
-set drain = ( ib xdac.pd xdac.ns xdac.pd xdac.pd xdac.s0 xdac.tp xdac.tm xdac.u0 xdac.d0b xdac.d0b xdac.n0 xdac.s1 xdac.tp xdac.tm xdac.u1 xdac.d1b xdac.d1b xdac.n1 xdac.s2 xdac.tp xdac.tm xdac.u2 xdac.d2b xdac.d2b xdac.n2 xdac.s3 xdac.tp xdac.tm xdac.u3 xdac.d3b xdac.d3b xdac.n3 xdac.s4 xdac.tp xdac.tm xdac.u4 xdac.d4b xdac.d4b xdac.n4 xdac.s5 xdac.tp xdac.tm xdac.u5 xdac.d5b xdac.d5b xdac.n5 outp outm )
-set gate = ( ib ib en xdac.pd en xdac.pd xdac.d0b d0 d0 vmid vmid d0 xdac.pd xdac.d1b d1 d1 vmid vmid d1 xdac.pd xdac.d2b d2 d2 vmid vmid d2 xdac.pd xdac.d3b d3 d3 vmid vmid d3 xdac.pd xdac.d4b d4 d4 vmid vmid d4 xdac.pd xdac.d5b d5 d5 vmid vmid d5 vss vss )
-set source = ( xdac.ns xdac.ns vss vdda vdda vdda xdac.s0 xdac.s0 vdda xdac.u0 xdac.n0 vss vdda xdac.s1 xdac.s1 vdda xdac.u1 xdac.n1 vss vdda xdac.s2 xdac.s2 vdda xdac.u2 xdac.n2 vss vdda xdac.s3 xdac.s3 vdda xdac.u3 xdac.n3 vss vdda xdac.s4 xdac.s4 vdda xdac.u4 xdac.n4 vss vdda xdac.s5 xdac.s5 vdda xdac.u5 xdac.n5 vss xdac.tp xdac.tm )
-set body = ( vss vss vss vdda vdda vdda vdda vdda vdda xdac.u0 vss vss vdda vdda vdda vdda xdac.u1 vss vss vdda vdda vdda vdda xdac.u2 vss vss vdda vdda vdda vdda xdac.u3 vss vss vdda vdda vdda vdda xdac.u4 vss vss vdda vdda vdda vdda xdac.u5 vss vss xdac.tp xdac.tm )
+set device = ( xm1 xm2 xm3 xm4 xm5 xmu0 xmsp0 xmsm0 xmp0a xmp0b xmn0b xmn0a xmu1 xmsp1 xmsm1 xmp1a xmp1b xmn1b xmn1a xmu2 xmsp2 xmsm2 xmp2a xmp2b xmn2b xmn2a xmu3 xmsp3 xmsm3 xmp3a xmp3b xmn3b xmn3a xmu4 xmsp4 xmsm4 xmp4a xmp4b xmn4b xmn4a xmu5 xmsp5 xmsm5 xmp5a xmp5b xmn5b xmn5a xmuh xmsph xmsmh xmpha xmphb xmnhb xmnha xmdp xmdm xmcp xmcm )
+set drain = ( ib xdac.pd xdac.ns xdac.pd xdac.pd xdac.s0 xdac.tp xdac.tm xdac.u0 xdac.d0b xdac.d0b xdac.n0 xdac.s1 xdac.tp xdac.tm xdac.u1 xdac.d1b xdac.d1b xdac.n1 xdac.s2 xdac.tp xdac.tm xdac.u2 xdac.d2b xdac.d2b xdac.n2 xdac.s3 xdac.tp xdac.tm xdac.u3 xdac.d3b xdac.d3b xdac.n3 xdac.s4 xdac.tp xdac.tm xdac.u4 xdac.d4b xdac.d4b xdac.n4 xdac.s5 xdac.tp xdac.tm xdac.u5 xdac.d5b xdac.d5b xdac.n5 xdac.sh xdac.tp xdac.tm xdac.uh xdac.dhb xdac.dhb xdac.nh vss vss outp outm )
+set gate = ( ib ib en xdac.pd en xdac.pd xdac.d0b d0 d0 vmid vmid d0 xdac.pd xdac.d1b d1 d1 vmid vmid d1 xdac.pd xdac.d2b d2 d2 vmid vmid d2 xdac.pd xdac.d3b d3 d3 vmid vmid d3 xdac.pd xdac.d4b d4 d4 vmid vmid d4 xdac.pd xdac.d5b d5 d5 vmid vmid d5 xdac.pd xdac.dhb dh dh vmid vmid dh en en vss vss )
+set source = ( xdac.ns xdac.ns vss vdda vdda vdda xdac.s0 xdac.s0 vdda xdac.u0 xdac.n0 vss vdda xdac.s1 xdac.s1 vdda xdac.u1 xdac.n1 vss vdda xdac.s2 xdac.s2 vdda xdac.u2 xdac.n2 vss vdda xdac.s3 xdac.s3 vdda xdac.u3 xdac.n3 vss vdda xdac.s4 xdac.s4 vdda xdac.u4 xdac.n4 vss vdda xdac.s5 xdac.s5 vdda xdac.u5 xdac.n5 vss vdda xdac.sh xdac.sh vdda xdac.uh xdac.nh vss xdac.tp xdac.tm xdac.tp xdac.tm )
+set body = ( vss vss vss vdda vdda vdda vdda vdda vdda xdac.u0 vss vss vdda vdda vdda vdda xdac.u1 vss vss vdda vdda vdda vdda xdac.u2 vss vss vdda vdda vdda vdda xdac.u3 vss vss vdda vdda vdda vdda xdac.u4 vss vss vdda vdda vdda vdda xdac.u5 vss vss vdda vdda vdda vdda xdac.uh vss vss xdac.tp xdac.tm xdac.tp xdac.tm )
 set pair = ( vgs vds vgd vgb vdb vsb )
 let worst_all = 0
 let count = $#device
@@ -175,7 +179,7 @@ echo "dac_max_any_v = $&worst_all"
 echo "largest terminal voltage on $worst_device"
 
 * SWITCH GATES AGAINST THE RAILS FROM EN ON
-foreach node xdac.d0b xdac.d1b xdac.d2b xdac.d3b xdac.d4b xdac.d5b d0 d1 d2 d3 d4 d5
+foreach node xdac.d0b xdac.d1b xdac.d2b xdac.d3b xdac.d4b xdac.d5b xdac.dhb d0 d1 d2 d3 d4 d5 dh
   let rise = v($node) - v(vdda)
   meas tran over max rise from=1u
   meas tran under min v($node) from=1u
