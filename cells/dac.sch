@@ -51,7 +51,7 @@ C {lab_pin.sym} -780 0 0 1 {name=l20 lab=vdda}
 T {holds sources off while en is low} -860 50 0 0 0.2 0.2 {}
 T {BITS} -60 -560 0 0 0.2 0.2 {}
 T {A step on tp or tm reaches an off switch's gate through its overlap, so every pull-up has a quarter of its switch's width or more.} -60 -520 0 0 0.2 0.2 {}
-T {The kit draws a device's width and length once for all its m copies, so the units are grouped two to a device, which keeps the DNL at the 31 to 32 carry within 0.06 LSB.} -60 -490 0 0 0.2 0.2 {}
+T {The kit draws a device's width and length once for all its m copies, so the units are grouped two to a device, which keeps the DNL sigma at the 31 to 32 carry within 0.06 LSB.} -60 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MU0 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=pd}
