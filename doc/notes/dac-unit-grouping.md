@@ -54,3 +54,9 @@ The DAC's other block benches were run with `scripts/ngrun` on commit 7bb5d4d an
 | dac_rating.sp, slowest settling to half an LSB | 19.77 ns | 19.86 ns |
 
 The rating bench now ends with the half bit rising at the last step (31 back across the carry, applied as 31.5), and its scan includes the half bit and the discharge devices.
+
+## Calibration with dh tied low
+
+Both DACs have dh on vss in the analog level until the SAR drives it. `signoff sim signoff/kerquad.toml cal --corner tt --samples 0` on commit fe63f22 (schematic with the extracted core) calibrated as before: t_cal 13.80 µs, offset_raw 0.394 mV, offset_cal 0.393 mV, trim code 32 (searches at 31 and 31), x trim code 33, search headroom 31 codes and power 1.352 mW. With dh low the half unit goes to outm, so the differential trim sits about a quarter of an LSB lower at every code, which the searches absorb.
+
+`python3 scripts/profile.py cal --corner tt` on the same commit counted 879 MOSFETs, 19,560 accepted and 5,113 rejected time points and 78,317 Newton iterations, so 68.8 million device evaluations against 71.8 million at commit 90aa3f8.
