@@ -36,15 +36,17 @@ vt2 t2_source 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt3 t3_source 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vt4 t4_source 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vt5 t5_source 0 {vdd * floor(code / 32)}
+vth th_source 0 {vdd * 2 * (code - floor(code))}
 rt0 t0_source t0_h 100
 rt1 t1_source t1_h 100
 rt2 t2_source t2_h 100
 rt3 t3_source t3_h 100
 rt4 t4_source t4_h 100
 rt5 t5_source t5_h 100
+rth th_source th_h 100
 
 * ANALOG BLOCKS, COMPARATOR IDLE, 10 pF ON EACH OUTPUT
 xdut vdda 0 vcm xp xm yp ym zp zm outp outm fbp fbm bias_en_h core_en_h cal_h 0 0
-+ t0_h t1_h t2_h t3_h t4_h t5_h decision servo_ok vmid kerquad_analog
++ t0_h t1_h t2_h t3_h t4_h t5_h decision servo_ok vmid th_h kerquad_analog
 xloadp outp 0 cap_cmim w=81.65u l=81.65u
 xloadm outm 0 cap_cmim w=81.65u l=81.65u

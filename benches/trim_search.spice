@@ -1,6 +1,7 @@
 .control
 * Search as the SAR does, keeping a bit while the output is below zero. With an exact
-* comparator both searches land on the same code, and the rounded mean adds one.
+* comparator both searches land on the same code c, and the SAR applies c + 0.5 through
+* its half-weight bit.
 let code = 0
 let bit = 32
 while bit >= 1
@@ -14,10 +15,7 @@ while bit >= 1
   end
   let bit = bit / 2
 end
-let trim_code = code + 1
-if trim_code > 63
-  let trim_code = 63
-end
+let trim_code = code + 0.5
 print trim_code
 alterparam code = $&trim_code
 reset

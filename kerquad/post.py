@@ -63,9 +63,17 @@ def whole(args):
     print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
 
 
+def high_at(traces, time, at, name):
+    return bool(np.interp(at, time, traces[f"v({name})"]) > 0.5 * traces["v(vddd)"].max())
+
+
 def code_at(traces, time, at, name="trim"):
-    bits = [np.interp(at, time, traces[f"v({name}{n})"]) > 0.5 * traces[f"v({name}{n})"].max() for n in range(6)]
-    return sum(int(bit) << n for n, bit in enumerate(bits))
+    return sum(int(high_at(traces, time, at, f"{name}{n}")) << n for n in range(6))
+
+
+def applied_at(traces, time, at, name, half):
+    """Trim in steps: the six searched bits and the half-weight bit of the applied result."""
+    return code_at(traces, time, at, name) + 0.5 * high_at(traces, time, at, half)
 
 
 # Bit kept while the output has not crossed the threshold: the offset trim raises the output, the
@@ -78,6 +86,8 @@ def searches(traces, time, strobes, logic_high):
     offset searches, then the x searches at +Yref and -Yref."""
     if len(strobes) != 6 * len(SEARCHES):
         raise waves.WaveError(f"{len(strobes)} strobes, not the {6 * len(SEARCHES)} of four 6-bit searches")
+    if any(high_at(traces, time, at, half) for at in strobes for half in ("xdut.trimh", "xdut.xtrimh")):
+        raise waves.WaveError("a half-weight bit is high during a search")
     finals, trials = [], []
     for n, (name, kept_high) in enumerate(SEARCHES):
         times = strobes[6 * n:6 * n + 6]
@@ -89,7 +99,8 @@ def searches(traces, time, strobes, logic_high):
 
 
 def rule(first, second):
-    return min((first + second + 2) // 2, 63)
+    """The SAR applies c1 + c2 + 1 in half steps, the mean crossing of two searches that each end at or below it."""
+    return (first + second + 1) / 2
 
 
 def headroom(*codes):
@@ -100,6 +111,7 @@ def cal(args):
     names = ["time", "v(outp)", "v(outm)", "v(ready)", "v(en)", "v(xdut.strobe_l)", "v(xdut.decision_l)", "v(vdda)",
              "v(vddd)", "i(vvdda)", "i(vvddd)", "v(xp_source)", "v(xm_source)", "v(yp_source)", "v(ym_source)"]
     names += [f"v({name}{n})" for name in ("trim", "xdut.xtrim") for n in range(6)]
+    names += ["v(xdut.trimh)", "v(xdut.xtrimh)"]
     traces = raw.read(folder() / "cal.raw", names)
     time = traces["time"]
     logic_high = traces["v(vddd)"].max()
@@ -115,8 +127,8 @@ def cal(args):
     show("offset_cal_mv", abs(calibrated) * 1e3)
     show("offset_cal_signed_mv", calibrated * 1e3)
     show("power_mw", waves.mean(time, power, ready + 0.5e-6, ready + 1e-6) * 1e3)
-    show("trim_code", code_at(traces, time, ready + 0.5e-6))
-    show("xtrim_code", code_at(traces, time, ready + 0.5e-6, "xdut.xtrim"))
+    show("trim_code", applied_at(traces, time, ready + 0.5e-6, "trim", "xdut.trimh"))
+    show("xtrim_code", applied_at(traces, time, ready + 0.5e-6, "xdut.xtrim", "xdut.xtrimh"))
 
     # ALL FOUR SEARCHES
     (first, second, positive, negative), trials = searches(traces, time, strobes, logic_high)

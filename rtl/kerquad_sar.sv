@@ -1,4 +1,4 @@
-// Calibration sequencer of kerquad: two output offset searches, then two x offset searches, each pair's rounded mean applied.
+// Calibration sequencer of kerquad: two output offset searches, then two x offset searches, each pair's mean applied in half steps.
 `timescale 1ns / 1ps
 module kerquad_sar #(
     parameter int WAKE = 20,     // core settling before the first search
@@ -13,7 +13,9 @@ module kerquad_sar #(
     input  logic       bias_ok,
     input  logic       decision,  // comparator: trimmed output above its threshold (swap low)
     output logic [5:0] trim,
+    output logic       trim_half, // half-weight bit, applied result only
     output logic [5:0] xtrim,
+    output logic       xtrim_half,
     output logic       core_en,
     output logic       cal,       // input switches to vcm
     output logic       swap,      // comparator inputs exchanged
@@ -64,8 +66,9 @@ module kerquad_sar #(
   logic [COUNT_BITS-1:0] count;
   logic [2:0]            bit_index;
   logic [5:0]            code, xcode, first_code;
+  logic                  code_half, xcode_half;
   logic [5:0]            active;
-  logic [7:0]            sum;
+  logic [6:0]            sum;
   logic                  keep;
   logic                  x_phase;
   logic [COUNT_BITS-1:0] settle_last;
@@ -73,7 +76,7 @@ module kerquad_sar #(
   assign x_phase     = search == X_POSITIVE || search == X_NEGATIVE;
   assign active      = x_phase ? xcode : code;
   assign settle_last = x_phase ? COUNT_BITS'(XSETTLE - 1) : COUNT_BITS'(SETTLE - 1);
-  assign sum         = {2'b0, first_code} + {2'b0, active} + 8'd2;
+  assign sum         = {1'b0, first_code} + {1'b0, active} + 7'd1;
 
   // A search keeps a bit while the output has not crossed the threshold. The offset trim raises
   // the output, the x trim lowers it at +Yref and raises it at -Yref, and the decision is
@@ -94,6 +97,8 @@ module kerquad_sar #(
       bit_index  <= 3'd5;
       code       <= 6'd32;
       xcode      <= 6'd32;
+      code_half  <= 1'b0;
+      xcode_half <= 1'b0;
       first_code <= '0;
       ref_pos    <= 1'b0;
       ref_neg    <= 1'b0;
@@ -104,6 +109,8 @@ module kerquad_sar #(
       bit_index <= 3'd5;
       code      <= 6'd32;
       xcode     <= 6'd32;
+      code_half  <= 1'b0;
+      xcode_half <= 1'b0;
       ref_pos   <= 1'b0;
       ref_neg   <= 1'b0;
     end else begin
@@ -171,17 +178,21 @@ module kerquad_sar #(
             bit_index <= 3'd5;
           end else count <= count + 1'b1;
 
+        // Both searches end at or below their crossings, so c1 + c2 + 1 in half steps lies within
+        // half a step of the mean crossing. The half bit stays low while searching.
         AVERAGE: begin
           count <= '0;
           if (!x_phase) begin
-            code    <= sum[7] ? 6'd63 : sum[6:1];
-            search  <= X_POSITIVE;
-            ref_pos <= 1'b1;
-            state   <= TURN;
+            code      <= sum[6:1];
+            code_half <= sum[0];
+            search    <= X_POSITIVE;
+            ref_pos   <= 1'b1;
+            state     <= TURN;
           end else begin
-            xcode   <= sum[7] ? 6'd63 : sum[6:1];
-            ref_neg <= 1'b0;
-            state   <= RELEASING;
+            xcode      <= sum[6:1];
+            xcode_half <= sum[0];
+            ref_neg    <= 1'b0;
+            state      <= RELEASING;
           end
         end
 
@@ -204,8 +215,10 @@ module kerquad_sar #(
     end
 
   // OUTPUTS
-  assign trim  = code;
-  assign xtrim = xcode;
+  assign trim       = code;
+  assign trim_half  = code_half;
+  assign xtrim      = xcode;
+  assign xtrim_half = xcode_half;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

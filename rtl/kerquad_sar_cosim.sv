@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module kerquad_sar_cosim (
     input  logic [4:0]  in_bits,   // {decision, bias_ok, en, rst_n, clk}
-    output logic [18:0] out_bits   // {ref_neg, ref_pos, xtrim[5:0], ready, strobe, swap, cal, core_en, trim[5:0]}
+    output logic [20:0] out_bits   // {xtrim_half, trim_half, ref_neg, ref_pos, xtrim[5:0], ready, strobe, swap, cal, core_en, trim[5:0]}
 );
   kerquad_sar sar (
       .clk     (in_bits[0]),
@@ -18,6 +18,8 @@ module kerquad_sar_cosim (
       .ready   (out_bits[10]),
       .xtrim   (out_bits[16:11]),
       .ref_pos (out_bits[17]),
-      .ref_neg (out_bits[18])
+      .ref_neg (out_bits[18]),
+      .trim_half (out_bits[19]),
+      .xtrim_half(out_bits[20])
   );
 endmodule

@@ -197,12 +197,12 @@ def test_whole_ready_after_grid_fails(monkeypatch, tmp_path, capsys):
 
 # CALIBRATION AND THE GRID AFTER IT
 
-def cal_case(folder, worst=0):
+def cal_case(folder, worst=0, half_in_search=False):
     start, dwell = 29e-6, 0.6e-6
     time = np.arange(0, start + 81 * dwell + 1e-9, 10e-9)
     strobes = [15e-6 + k * 0.5e-6 for k in range(24)]
     # last trial code and decision of each search: offset straight, offset exchanged, x at +Yref, x at -Yref
-    last = [(37, True), (28, False), (41, True), (20, False)]
+    last = [(37, True), (28, False), (41, True), (21, False)]
     trim = np.full(time.size, 32)
     xtrim = np.full(time.size, 32)
     decision = np.zeros(time.size)
@@ -213,6 +213,11 @@ def cal_case(folder, worst=0):
         decision[inside] = 1.2 if high else 0.0
     trim[time >= 27.3e-6] = 33
     xtrim[time >= 27.3e-6] = 31
+    # applied results 33.5 and 31.0 steps; the half bits stay low while searching
+    trim_half = np.where(time >= 27.3e-6, 1.2, 0.0)
+    xtrim_half = np.zeros(time.size)
+    if half_in_search:
+        xtrim_half[(time >= strobes[20] - 0.2e-6) & (time < strobes[20] + 0.3e-6)] = 1.2
     strobe = np.zeros(time.size)
     for at in strobes:
         strobe[(time >= at) & (time < at + 100e-9)] = 1.2
@@ -234,7 +239,8 @@ def cal_case(folder, worst=0):
               "v(ready)": np.where(time >= 27.3e-6, 1.2, 0.0), "v(en)": np.where(time >= 13.5e-6, 1.2, 0.0),
               "v(xdut.strobe_l)": strobe, "v(xdut.decision_l)": decision,
               "v(vdda)": np.full(time.size, 3.3), "v(vddd)": np.full(time.size, 1.2),
-              "i(vvdda)": np.full(time.size, -400e-6), "i(vvddd)": np.full(time.size, -1e-6), **sources(x, y)}
+              "i(vvdda)": np.full(time.size, -400e-6), "i(vvddd)": np.full(time.size, -1e-6),
+              "v(xdut.trimh)": trim_half, "v(xdut.xtrimh)": xtrim_half, **sources(x, y)}
     for n in range(6):
         traces[f"v(trim{n})"] = 1.2 * ((trim >> n) & 1)
         traces[f"v(xdut.xtrim{n})"] = 1.2 * ((xtrim >> n) & 1)
@@ -250,17 +256,26 @@ def test_cal_known_answers(monkeypatch, tmp_path, capsys, worst):
     assert figures["power_mw"] == pytest.approx(1.3212, rel=1e-4)
     assert figures["offset_raw_mv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["offset_cal_signed_mv"] == pytest.approx(-0.8, rel=1e-3)
-    assert figures["trim_code"] == 33
+    assert figures["trim_code"] == 33.5
     assert figures["xtrim_code"] == 31
     # a high decision drops the last bit of the straight search and keeps it in the exchanged one
     assert figures["search_first_code"] == 36
     assert figures["search_second_code"] == 27
     assert figures["search_headroom_codes"] == 27
+    assert figures["search_rule_code"] == 32
+    # an even sum lands on a half step
+    assert figures["xsearch_rule_code"] == 31.5
     assert figures["xsearch_pos_code"] == 41
-    assert figures["xsearch_neg_code"] == 20
-    assert figures["xsearch_headroom_codes"] == 20
+    assert figures["xsearch_neg_code"] == 21
+    assert figures["xsearch_headroom_codes"] == 21
     assert figures["grid_err_pct"] > 0.9
     assert figures["grid_settle_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_cal_with_a_half_bit_high_in_a_search_fails(monkeypatch, tmp_path, capsys):
+    cal_case(tmp_path, half_in_search=True)
+    status, _ = run(monkeypatch, tmp_path, capsys, "cal", "--grid-start", "29e-6", "--dwell", "0.6e-6")
+    assert status == 1
 
 
 def test_cal_with_a_missing_strobe_fails(monkeypatch, tmp_path, capsys):

@@ -59,7 +59,8 @@ rneg neg_source neg_h 100
 
 * BLOCKS, COMPARATOR IDLE, 10 pF ON EACH OUTPUT
 xdut vdda 0 vcm xp xm yp ym zp zm outp outm outp outm bias_en_h core_en_h cal_h low low
-+ low low low low low t5_h decision servo_ok vmid x0_h x1_h x2_h x3_h x4_h x5_h pos_h neg_h kerquad_blocks
++ low low low low low t5_h decision servo_ok vmid x0_h x1_h x2_h x3_h x4_h x5_h pos_h neg_h low low
++ kerquad_blocks
 xloadp outp 0 cap_cmim w=81.65u l=81.65u
 xloadm outm 0 cap_cmim w=81.65u l=81.65u
 
