@@ -52,7 +52,8 @@ rlow 0 low 100
 
 * ANALOG LEVEL WITH ITS LOOP CLOSED, 10 pF ON EACH OUTPUT
 xblocks vdda 0 vcm xp xm yp ym zp zm outp outm outp outm bias_en_h core_en_h cal_h low low
-+ low low low low low t5_h decision servo_ok vmid low low low low low x5_h low low kerquad_blocks
++ low low low low low t5_h decision servo_ok vmid low low low low low x5_h low low low low
++ kerquad_blocks
 xloadp outp 0 cap_cmim w=81.65u l=81.65u
 xloadm outm 0 cap_cmim w=81.65u l=81.65u
 
