@@ -60,3 +60,5 @@ The rating bench now ends with the half bit rising at the last step (31 back acr
 Both DACs have dh on vss in the analog level until the SAR drives it. `signoff sim signoff/kerquad.toml cal --corner tt --samples 0` on commit fe63f22 (schematic with the extracted core) calibrated as before: t_cal 13.80 µs, offset_raw 0.394 mV, offset_cal 0.393 mV, trim code 32 (searches at 31 and 31), x trim code 33, search headroom 31 codes and power 1.352 mW. With dh low the half unit goes to outm, so the differential trim sits about a quarter of an LSB lower at every code, which the searches absorb.
 
 `python3 scripts/profile.py cal --corner tt` on the same commit counted 879 MOSFETs, 19,560 accepted and 5,113 rejected time points and 78,317 Newton iterations, so 68.8 million device evaluations against 71.8 million at commit 90aa3f8.
+
+`signoff sim signoff/kerquad.toml whole --corner ss_cold --at vdd=3.6 -j 1` on commit 7ef8c24 gave ready at 24.80 µs, max_any_v 3.625 V on xcmp.xmq3 (gate to source) and 3.612 V as the largest on a DAC device (xdac.xmn4b, drain to body), against 3.613 V there in the note on the switch gates. prod_err_pct rose to 0.684 %FS from 0.399 %FS in the note on a false bias_ok at power-up. The codes of that run were not read for want of time, so we have not shown whether the quarter-LSB shift with dh low moved a rounding there.
