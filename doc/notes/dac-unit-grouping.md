@@ -61,4 +61,4 @@ Both DACs have dh on vss in the analog level until the SAR drives it. `signoff s
 
 `python3 scripts/profile.py cal --corner tt` on the same commit counted 879 MOSFETs, 19,560 accepted and 5,113 rejected time points and 78,317 Newton iterations, so 68.8 million device evaluations against 71.8 million at commit 90aa3f8.
 
-`signoff sim signoff/kerquad.toml whole --corner ss_cold --at vdd=3.6 -j 1` on commit 7ef8c24 gave ready at 24.80 µs, max_any_v 3.625 V on xcmp.xmq3 (gate to source) and 3.612 V as the largest on a DAC device (xdac.xmn4b, drain to body), against 3.613 V there in the note on the switch gates. prod_err_pct rose to 0.684 %FS from 0.399 %FS in the note on a false bias_ok at power-up. The codes of that run were not read for want of time, so we have not shown whether the quarter-LSB shift with dh low moved a rounding there.
+`signoff sim signoff/kerquad.toml whole --corner ss_cold --at vdd=3.6 -j 1` on commit 7ef8c24 gave ready at 24.80 µs, max_any_v 3.625 V on xcmp.xmq3 (gate to source) and 3.612 V as the largest on a DAC device (xdac.xmn4b, drain to body), against 3.613 V there in the note on the switch gates. prod_err_pct rose to 0.684 %FS from 0.399 %FS in the note on a false bias_ok at power-up. That run kept trim 32 and x trim 33, where the note on the switch gates records x trim 32 for this bench, so the quarter-LSB shift with dh low has likely moved the x trim's rounding. The grid error was not broken down further, and the applied half step, once the SAR drives dh, is what is meant to take that rounding out.
