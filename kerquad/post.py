@@ -116,8 +116,10 @@ def searches(traces, time, strobes, logic_high):
     offset searches, then the x searches at +Yref and -Yref."""
     if len(strobes) != 6 * len(SEARCHES):
         raise waves.WaveError(f"{len(strobes)} strobes, not the {6 * len(SEARCHES)} of four 6-bit searches")
-    if any(high_at(traces, time, at, half) for at in strobes for half in ("xdut.trimh", "xdut.xtrimh")):
-        raise waves.WaveError("a half-weight bit is high during a search")
+    # the offset trim's half bit is applied, and may be high, through the x searches
+    if any(high_at(traces, time, at, "xdut.trimh") for at in strobes[:12]) or \
+            any(high_at(traces, time, at, "xdut.xtrimh") for at in strobes):
+        raise waves.WaveError("a half-weight bit is high during its own search")
     finals, trials = [], []
     for n, (name, kept_high) in enumerate(SEARCHES):
         times = strobes[6 * n:6 * n + 6]

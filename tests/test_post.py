@@ -216,6 +216,8 @@ def cal_case(folder, worst=0, half_in_search=False):
     # applied results 33.5 and 31.0 steps; the half bits stay low while searching
     trim_half = np.where(time >= 27.3e-6, 1.2, 0.0)
     xtrim_half = np.zeros(time.size)
+    # the offset half bit is applied before the x searches
+    trim_half[time >= strobes[12] - 0.2e-6] = 1.2
     if half_in_search:
         xtrim_half[(time >= strobes[20] - 0.2e-6) & (time < strobes[20] + 0.3e-6)] = 1.2
     strobe = np.zeros(time.size)
