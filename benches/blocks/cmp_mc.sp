@@ -59,7 +59,7 @@ let s_sum = 0
 let s_sq = 0
 let h_sum = 0
 let h_sq = 0
-foreach seed 1 2 3 4 5 6 7 8 9 10 11 12
+foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   setseed $seed
   mc_source
   let side = 0

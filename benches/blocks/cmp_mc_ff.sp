@@ -1,15 +1,15 @@
-kerquad cmp, threshold in both orientations over mismatch samples at ff, 3.6 V, 85 C
+kerquad cmp, threshold in both orientations over mismatch samples at ff, 3.6 V, 85 C, fast passives
 .lib cornerMOShv.lib mos_ff_mismatch
 .lib cornerMOSlv.lib mos_ff
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
 .include sg13g2_stdcell.spice
 .include ../../build/netlist/lsup.spice
 .include ../../build/netlist/lsdn.spice
 .include ../../build/netlist/cmp.spice
 
 .param vdd=3.6
-.param vddd=1.2
+.param vddd=1.32
 .param vcm=0.8
 .temp 85
 
@@ -59,7 +59,7 @@ let s_sum = 0
 let s_sq = 0
 let h_sum = 0
 let h_sq = 0
-foreach seed 1 2 3 4 5 6 7 8 9 10 11 12
+foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   setseed $seed
   mc_source
   let side = 0

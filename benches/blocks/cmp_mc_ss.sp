@@ -1,15 +1,15 @@
-kerquad cmp, threshold in both orientations over mismatch samples at ss, 3.0 V, -40 C
+kerquad cmp, threshold in both orientations over mismatch samples at ss, 3.0 V, -40 C, slow passives
 .lib cornerMOShv.lib mos_ss_mismatch
 .lib cornerMOSlv.lib mos_ss
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
 .include sg13g2_stdcell.spice
 .include ../../build/netlist/lsup.spice
 .include ../../build/netlist/lsdn.spice
 .include ../../build/netlist/cmp.spice
 
 .param vdd=3.0
-.param vddd=1.2
+.param vddd=1.08
 .param vcm=0.8
 .temp -40
 
@@ -59,7 +59,7 @@ let s_sum = 0
 let s_sq = 0
 let h_sum = 0
 let h_sq = 0
-foreach seed 1 2 3 4 5 6 7 8 9 10 11 12
+foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   setseed $seed
   mc_source
   let side = 0
