@@ -44,10 +44,10 @@ C {lab_pin.sym} -1020 800 0 0 {name=l18 lab=swapf}
 C {lab_pin.sym} -980 830 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -980 800 0 0 {name=l20 lab=vss}
 T {stacked inverter, input} -1060 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -700 -200 0 0 {name=RK w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -200 0 0 {name=RK w=0.5e-6 l=19.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -230 0 0 {name=l21 lab=clk}
 C {lab_pin.sym} -700 -170 0 0 {name=l22 lab=clkf}
-T {with CK, filters the shifter undershoot} -760 -150 0 0 0.2 0.2 {}
+T {10 kOhm, with CK slows the reset edge} -760 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -700 0 0 0 {name=CK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 -30 0 0 {name=l23 lab=clkf}
 C {lab_pin.sym} -700 30 0 0 {name=l24 lab=vss}
