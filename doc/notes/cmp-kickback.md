@@ -21,3 +21,13 @@ Half the sum of the two thresholds from the threshold bench:
 | ff, 3.6 V, 85 C | 0.067 mV | 0.172 mV | cmp_mc_ff, seeds 1 to 12 |
 
 Three sigma is 0.16 mV at tt and 0.20 mV at ff, against half a trim step (0.65 mV). The bisection resolves 31 uV. The settled input load is the gate of one 16/1 um pair device and two 2/0.45 um switches, about 0.1 pF.
+
+With 30 seeds, and the ss and ff decks at the passives and vddd of ss_cold and ff_hot, the half-sum stays small at commit 0211086:
+
+| Corner | Sigma | Largest of thirty | Run |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.049 mV | 0.109 mV | cmp_mc, seeds 1 to 30 |
+| ss, 3.0 V, -40 C, slow passives | 0.034 mV | 0.062 mV | cmp_mc_ss, seeds 1 to 30 |
+| ff, 3.6 V, 85 C, fast passives | 0.065 mV | 0.156 mV | cmp_mc_ff, seeds 1 to 30 |
+
+Three sigma is 0.15 mV at tt, 0.10 mV at ss and 0.20 mV at ff. Half of the trim's half step, with the 1.37 mV step of the design review (review of the drawn core, G2), is 0.34 mV.

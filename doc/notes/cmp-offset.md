@@ -19,3 +19,15 @@ The tail is now a weak 0.5/1.5 um PMOS. The pair integrates in weak inversion fo
 | ff, 3.6 V, 85 C | 2.07 mV | cmp_mc_ff, seeds 1 to 12 |
 
 Four sigma of the comparator (7.0 mV at ss, -40 C) plus four sigma of the OTA (14 mV) is 21 mV, inside the ±26 mV that the trim reaches at ss, -40 C, 3.0 V (design review, review of the first cut, finding F1). The trim step itself is not changed here.
+
+## Thirty seeds
+
+The threshold benches now run 30 seeds, and the ss and ff decks use the passives and vddd of the sign-off corners ss_cold and ff_hot. The sigmas are higher than the table above. At tt, seeds 1 to 12 alone give 2.17 mV on today's circuit against the 1.89 mV of that table, so the circuit has moved since, and the larger sample adds the rest.
+
+| Corner | Offset sigma, 30 seeds | Commit |
+|---|---|---|
+| tt, 3.3 V, 27 C | 2.43 mV | 0211086 (2.43 mV at d01b206) |
+| ss, 3.0 V, -40 C, slow passives | 2.13 mV | 0211086 (2.13 mV at d01b206) |
+| ff, 3.6 V, 85 C, fast passives | 2.78 mV | 0211086 (2.75 mV at d01b206) |
+
+Every corner is above the 2.07 mV that the trim range was planned with. Four sigma at ss, -40 C is now 8.5 mV, which with the OTA's 14 mV still fits the ±26 mV of the trim there.
