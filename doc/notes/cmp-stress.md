@@ -16,7 +16,7 @@ Every internal node swings rail to rail in about 100 ps, and the rule leaves 30 
 
 ## Fix
 
-- An rppd and MIM low-pass at the clk (20 kOhm, 150 fF) and swap (50 kOhm, 100 fF) inputs.
+- An rppd and MIM low-pass at the clk (now 10 kOhm, 150 fF) and swap (50 kOhm, 100 fF) inputs. Now that the up shifters no longer undershoot, the clk filter is kept for its slow fall, which holds the reset devices and the tail inside the rating. Without it MR1 to MR4 reach 3.639 V at ss, -40 C, 3.6 V (note on the CPU time of the strobe and trim-change cycles).
 - Weak clkb inverter devices (1/1 um PMOS, 0.5/1 um NMOS) for slow clkb edges, a 0.5/1.5 um tail and 0.3/0.45 um reset devices for less charge, and equalizers between o1, o2 and between x1, x2.
 - Latch PMOS bodies tied to their sources, 4/1 um latch NMOS to hold the losing side, and 18 fF MIM on o1 and o2.
 - A ratioed SR latch with no stacked devices: PMOS set and clear devices overpower weak 0.3/2 um NMOS in the cross-coupled inverters, and 63 fF MIM on q and qb.
