@@ -24,9 +24,10 @@ Full-scale inputs are 250 mV differential on x and y, and with vz = 0.5 V they g
 differential at the output. At enable the SAR waits for bias_ok, shorts the x and y inputs to
 vcm, and searches the 6-bit offset trim twice with the comparator inputs exchanged. It then drives
 y to +Yref and -Yref from an on-chip reference with x still at vcm and searches a 6-bit x trim at
-each. Each pair of codes is combined as floor((c1 + c2 + 2)/2), and the inputs are released 138
-cycles (13.8 µs) after en. The core (OTA, CMFB and both quads) is drawn in Magic and every bench
-simulates its extracted netlist. The design notes are in `doc/`, the review findings in
+each. Each pair of codes c1, c2 is applied as c1 + c2 + 1 in half steps through a half-weight
+bit of its DAC, within half a step of the two searches' mean crossing, and the inputs are
+released 138 cycles (13.8 µs) after en. The core (OTA, CMFB and both quads) is drawn in Magic,
+and every bench simulates Magic's extraction of it with parallel fingers merged (`make extract`). The design notes are in `doc/`, the review findings in
 `doc/design_review.rst` and the design failures met so far in `doc/notes/`.
 
 ## Results
@@ -97,16 +98,14 @@ What is not built yet or not met is listed in `signoff/pending`:
   right)
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
-- the offset DAC has no clamp for a core disable within about 1 µs of an enable, which lifts
-  its tp and s5 above vdda (3.829 V at ss_cold, 3.6 V in the sign-off run of commit c43bf50,
-  reached then through a false bias_ok at power-up that lsbias now prevents; note on a false
-  bias_ok at power-up); no bench drives such a short en pulse
-- the CPU time of the benches, which grew with the drawn core, the x trim and the unit-instance
-  DAC; three tolerance and method attempts on the cal bench did not bring CI near its 30 minutes
+- the CPU time of the benches: a cal run at tt takes 54.7 million device evaluations against the
+  35.9 million of its budget (note on bench cost)
+- the crossing runner, which judges block benches by criteria of its own where signoff should
+  (review of the drawn core, G4)
 
-The calibration with an offset placed near each end of the trim range was run at ss_cold and
-calibrates within the limit at both ends (note on the offset near the ends of the trim range,
-`signoff/cal_ends.toml`, which CI does not run).
+The calibration with an offset placed near each end of the trim range is a longer sweep outside
+CI, `make cal-ends` (`benches/cal_ends.toml`), and its results are in the note on the offset near
+the ends of the trim range.
 
 ## Sign-off
 
@@ -164,7 +163,7 @@ spec group), on an otherwise idle 8-core machine.
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted by `make netlists` |
 | `spice/` | the levels above: `core.spice` and `kerquad.spice` |
-| `layout/` | the Magic script that draws the core, run by `make layout` |
+| `layout/` | the Magic scripts that draw the core (`make layout`) and extract it with parallel fingers merged (`make extract`) |
 | `scripts/` | generators of bench inputs and pictures, and the datasheet table |
 | `rtl/` | the SAR in SystemVerilog and its co-simulation shell |
 | `benches/` | sign-off benches; `benches/blocks/` holds the block benches |
