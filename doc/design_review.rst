@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before circuit work, and a second reading of the plan added three cases
 (C1 to C3). The first cut was then reviewed by reading its netlists, benches and waveforms and by
 planting mutations in its measurement code (F1 to F10). C4 was found later in the waveforms of
-the whole bench. Each finding is kept here with the test or
+the whole bench. The drawn core was reviewed by reading its netlists, benches, layout script and
+notes, with a profile of the cal bench and fixed-seed mismatch runs (G1 to G6). Each finding is
+kept here with the test or
 run that covers it. A run named as still to come has not been made, and its row stays on
 ``signoff/pending`` until it has.
 
@@ -193,6 +195,57 @@ run that covers it. A run named as still to come has not been made, and its row 
        ramp started by the flag comparators' tail current (M90 to M92, C17), and the whole bench at ss_cold,
        3.6 V then read 3.625 V on xcmp.xmq3 (``signoff sim ... whole --corner ss_cold --at
        vdd=3.6`` on the schematic with the extracted core; note on a false bias_ok at power-up).
-       Bleeds on the flag comparators' outputs were tried first and reverted. Open: the DAC has
-       no clamp for a disable within about 1 µs of an enable, and no bench drives one.
-     - Row ``rating_cold_high``; listed on ``signoff/pending`` as ``dac_disable_kick``.
+       Bleeds on the flag comparators' outputs were tried first and reverted. The DAC's own
+       exposure is closed at G3.
+     - Rows ``rating_cold_high`` and ``dac_disable``.
+   * - G1
+     - CI took 108 minutes at the landing of 90aa3f8. A cal run at tt cost 72.1 million device
+       evaluations (78,114 Newton iterations, 923 MOSFETs), 65 % of its time points in the 24
+       trials.
+     - serious
+     - The core is signed off on Magic's extraction with parallel fingers merged (53 devices
+       instead of 256). The DAC units are kit devices of m = 2 (groups of four raised the DNL
+       sigma at the carry to 0.073 LSB). The comparator's clock filter resistor is halved, so its
+       reset overlaps the trim change. A cal run at tt then costs 54.7 million evaluations
+       (78,184 iterations, 700 MOSFETs, ``scripts/profile.py cal`` at commit 4d1f7a5), against the
+       35.9 million of the budget. No single node holds the step in the busy cycles (note on the
+       CPU time of the strobe and trim-change cycles).
+     - Note on bench cost; listed on ``signoff/pending`` as ``cpu_time``.
+   * - G2
+     - static_mismatch met by 0.002 % FS (1.998 % FS at ss_cold sample 7), because the rounded
+       mean of two floors leaves up to one step.
+     - serious
+     - The SAR applies c1 + c2 + 1 in half steps through a half-weight bit of each DAC, which only
+       the applied result uses. The searches keep their steps, ranges and timing (t_cal 13.8 µs).
+     - Rows ``static_mismatch``, ``offset_cal``, ``search_headroom`` and ``xsearch_headroom``
+       with their samples; the cal post's known-answer test of the rule.
+   * - G3
+     - A core disable within about 1 µs of an enable lifted the offset DAC's tp and s5 above
+       vdda.
+     - moderate
+     - MDP and MDM discharge tp and tm while en is low. The dac_disable bench pulses the DAC's en
+       for 100 ns to 1.5 µs in 100 ns steps at ss_cold, 3.6 V: 3.611 V at every width, against
+       3.655 V without the discharge (note on the DAC discharge at disable).
+     - Row ``dac_disable``.
+   * - G4
+     - The crossing runner judges block benches by criteria of its own, beside per-corner copies
+       of decks.
+     - moderate
+     - Not done yet. The block benches are to move into a configuration of their own, with the
+       crossings as its corners and the criteria as rows.
+     - Listed on ``signoff/pending`` as ``crossing_runner``.
+   * - G5
+     - Dummies carry the whole tap ring as source area, "vmid stack for R6" names no rating, and
+       drift's trim code does not come from the SAR.
+     - minor
+     - The merged extraction keeps the dummies' areas (m repeats them) on nets where every
+       terminal is joined, except the bias mirror dummies, whose nbs junction matters only
+       after en falls (note on the merged extraction). The labels name the 3.63 V terminal
+       rating. The datasheet says how drift's code is found.
+     - None beyond the note.
+   * - G6
+     - signoff/cal_ends.toml was a configuration in signoff/ that CI did not run.
+     - moderate
+     - It is now ``benches/cal_ends.toml``, run by ``make cal-ends`` outside CI, with its results
+       in the note on the offset near the ends of the trim range.
+     - The note's record of that target's run.
