@@ -93,8 +93,10 @@ ss, -40 C, 3.6 V, vddd 1.08 V) gives:
 | ss, -40 C, 3.6 V | 3.627 V (MQ3, MQ6) | 3.627 V (MQ3, MQ6) | 10.4 to 13.2 ns | 8.9 to 11.7 ns |
 
 The decisions come 1.5 to 1.7 ns sooner, since the filter delays the strobe less. In the whole
-bench at commit 0211086 (`signoff sim signoff/kerquad.toml whole --corner ss_cold --at vdd=3.6`)
-the largest device voltage is 3.626 V, Vgs of the comparator's MQ3.
+bench at commit 0211086 the largest device voltage is Vgs of the comparator's MQ3 at both rating
+rows, 3.627 V at ff_hot (`signoff sim signoff/kerquad.toml whole --corner ff_hot`) and 3.626 V
+at ss_cold with vdd at 3.6 V (`--corner ss_cold --at vdd=3.6`). The sign-off run of commit
+c46ab73 gave 3.626 V and 3.625 V, so the margin to 3.63 V is now 3 and 4 mV.
 
 The cal bench at tt prints the same figures, read with the bench's own post-processing from the
 raw files of the two profile runs. Every figure other than the trial outputs is equal to all six
