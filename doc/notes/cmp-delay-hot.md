@@ -11,3 +11,5 @@ The weak tail that divides the latch offset and keeps the kick off the exchange 
 ## Fix
 
 Not fixed. The SAR reads the decision at the edge that ends the strobe cycle, 100 ns after the strobe rises, so calibration still works at this crossing. The next step is a stronger pull-down in the SR latch, checked against the stress scan, since q and qb have 3 to 5 mV of margin there.
+
+With the clk filter's RK halved (commit 0211086), `python3 scripts/crossing.py cmp --process ss --temp 85 --vdd 3.0` gives 16.5 to 21.3 ns, so the decisions that lower q still take longer than 20 ns there.
