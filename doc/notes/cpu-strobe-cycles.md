@@ -100,7 +100,8 @@ c46ab73 gave 3.626 V and 3.625 V, so the margin to 3.63 V is now 3 and 4 mV.
 
 The cal bench at tt prints the same figures, read with the bench's own post-processing from the
 raw files of the two profile runs. Every figure other than the trial outputs is equal to all six
-printed digits, and the trial outputs differ by at most 3 µV.
+printed digits, and the trial outputs differ by at most 3 µV. `signoff sim signoff/kerquad.toml
+cal --corner tt --samples 0` at commit 0211086 prints the same figures.
 
 | Figure | f9d2dab | 0211086 |
 |---|---|---|
