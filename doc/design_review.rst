@@ -117,7 +117,8 @@ run that covers it. A run named as still to come has not been made, and its row 
      - serious
      - ib_dac comes from the bias's Vgs/R current, so the step is 1.36 to 1.86 mV at every corner
        and temperature (±42.7 mV at ss, -40 C, benches ``trim_step_*``). The comparator's offset
-       fell from about 5.5 to 1.7 to 2.1 mV sigma (``cmp_mc*``, 12 seeds).
+       fell from about 5.5 to 1.7 to 2.1 mV sigma (``cmp_mc*``, 12 seeds); 30 seeds later gave
+       2.13 to 2.78 mV (commit 0211086, listed on ``signoff/pending`` as ``cmp_offset_30``).
      - Row ``search_headroom`` (both offset searches at least 2 codes from either end, 10 samples
        a corner); the cal bench also prints the x searches' headroom. With an offset placed 3
        codes inside each end of the range at ss_cold, both searches end inside it and offset_cal
@@ -172,7 +173,8 @@ run that covers it. A run named as still to come has not been made, and its row 
        switches did not cancel between orientations.
      - serious
      - Weak tail in the StrongARM, so the pair integrates near weak inversion and the kick settles
-       before the decision; the uncancelled part is 0.04 to 0.07 mV sigma (``cmp_mc*``).
+       before the decision; the uncancelled part is 0.03 to 0.07 mV sigma (``cmp_mc*``, 30 seeds
+       at commit 0211086).
      - ``offset_cal`` with its samples.
    * - F9
      - A device saw 3.87 V at ss_cold with vdda at 3.6 V.
