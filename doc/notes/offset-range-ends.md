@@ -2,7 +2,7 @@
 
 The offset trim must reach the raw offset at ss, -40 C, where its step is smallest and its range
 narrowest. We placed an offset about 3 codes inside each end of the range and ran the calibration
-there, to see that both searches end inside the range and that the rounded mean still trims the
+there, to see that both searches end inside the range and that the applied mean still trims the
 output to within the 4 mV of offset_cal.
 
 ## Benches
@@ -17,12 +17,14 @@ The current raises outp − outm when it enters trimp and lowers it when it ente
   search with an exact comparator ends (search_code) and the transresistance from the folding node
   to the output.
 - `benches/cal_ends_low.sp` and `benches/cal_ends_high.sp` are the cal bench with the current
-  added. They share the cal bench's circuit (`benches/cal_circuit.spice`), and signoff/cal_ends.toml
-  runs them with the extracted core, as in sign-off. CI does not run that file.
+  added. They share the cal bench's circuit (`benches/cal_circuit.spice`), and `make cal-ends`
+  runs them through `benches/cal_ends.toml` with the extracted core, as in sign-off. It is a
+  longer sweep outside CI, and its results are recorded below, failures too.
 
-A search ends on the last code whose output is still below zero, and the rounded mean adds one.
-Equal headroom at the two ends therefore needs a crossing at code 3.5 and at code 60.5, which are
-28 and 29 steps from zero trim, so the current at the high end is larger.
+A search ends on the last code whose output is still below zero. Equal headroom at the two ends
+therefore needs a crossing at code 3.5 and at code 60.5, which are 28 and 29 steps from zero trim,
+so the current at the high end is larger. The currents were found with the rounded-mean SAR and
+the DAC of unit instances, and the unit current is the same in the DAC of kit devices of m = 2.
 
 | Run | Current | Offset at code 32 | Search code | Transresistance |
 |---|---|---|---|---|
@@ -36,7 +38,26 @@ is 1.369 mV there. One DAC unit at this corner is then 1.369 mV / (2 · 2.807 k�
 
 ## Calibration at both ends
 
-Both runs are `signoff sim signoff/cal_ends.toml BENCH --corner ss_cold -j 1` (ss, -40 C, 3.0 V,
+`make cal-ends` at commit 0824714 (half-step rule, DAC units as kit devices of m = 2, merged
+core extraction; ss, -40 C, 3.0 V, wcs passives, vddd 1.08 V, nominal devices, seed 1), output in
+build/cal_ends:
+
+| Figure | Low end | High end |
+|---|---|---|
+| offset_raw (output before the first trial) | 40.14 mV (+) | 40.97 mV (−) |
+| search_first_code, search_second_code | 3, 3 | 60, 60 |
+| applied result (trim_code) | 3.5 | 60.5 |
+| search_headroom_codes | 3 | 3 |
+| offset_cal | 0.307 mV | 0.342 mV |
+| x searches, applied x trim | 32, 32, 32.5 | 32, 32, 32.5 |
+| t_cal | 13.80 µs | 13.80 µs |
+
+Both ends meet offset_cal with more than 3.6 mV to spare. The earlier record below, with the
+rounded-mean rule, kept code 4 and 61 and left 0.69 and 0.67 mV.
+
+### Recorded at commit ca5bcd9, rounded-mean rule
+
+Both runs are `signoff sim signoff/cal_ends.toml BENCH --corner ss_cold -j 1` (the file then in signoff/) (ss, -40 C, 3.0 V,
 wcs passives, vddd 1.08 V) with nominal devices and seed 1, written to `build/signoff/ends_low`
 and `build/signoff/ends_high`.
 
