@@ -135,27 +135,28 @@ The machine must have ngspice 45 with OSDI and XSPICE, Icarus Verilog, xschem an
 
 ## CPU time
 
-User time of `signoff sim signoff/kerquad.toml BENCH --corner tt -j 1` (one thread, post script
-included), divided by the number of runs it made. They were measured while other simulations
-shared the eight cores, so they read high. The budgets are the plan's.
+Analysis time of one run as ngspice prints it (`scripts/profile.py BENCH --corner tt`, one
+thread, nominal devices, at commit 6468c07, with other runs sharing the machine), and the device
+evaluations of that run (Newton iterations times MOSFETs), which do not depend on the machine's
+load. The budgets are the plan's. The note on bench cost has the full profile before and after.
 
-| Bench | Rows | CPU per run | Budget |
-|---|---|---|---|
-| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom | 385 s at tt, about 645 s at ss_cold | 150 s |
-| whole | function_tt, function, rating, rating_cold_high | 393 s | 90 s |
-| static | static_err and its crossing rows | 70 s | 20 s |
-| bw | bw_x, bw_x_low_supply | 11 s | 5 s |
-| stb | pm_dm, pm_cm | 33 s | 10 s |
-| noise | dr | 27 s | 10 s |
-| ls | ls_stability, ls_stability_low_supply | 37 s | 10 s |
-| startup | bias_startup | 204 s, before the rating fixes | 30 s |
-| thd | thd | 70 s | 60 s |
+| Bench | Rows | Analysis time | Evaluations | Budget |
+|---|---|---|---|---|
+| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 392 s | 53.8 M | 150 s, 35.9 M |
+| whole | function_tt, function, rating, rating_cold_high | 373 s | 51.9 M | 90 s |
+| startup | bias_startup | 345 s | 44.3 M | 30 s |
+| dac_disable | dac_disable | 133 s (at 3.0 V) | 17.1 M | |
+| thd | thd | 38 s | 5.4 M | 60 s |
+| stb | pm_dm, pm_cm | 24 s | 3.9 M | 10 s |
+| ls | ls_stability, ls_stability_low_supply | 23 s | 3.3 M | 10 s |
+| noise | dr | 18 s | 3.0 M | 10 s |
+| static | static_err and its crossing rows | 7 s for the grid | 1.2 M | 20 s |
+| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s |
 
-The cal figure at ss_cold is the mean of eleven runs (118 CPU minutes, `signoff sim ... cal
---corner ss_cold --samples 10`). The main bench, whole, takes about six and a half minutes at tt.
-The table was measured at commit efb5d62 and not since. The whole of CI
-took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in the kerquad
-spec group), on an otherwise idle 8-core machine.
+The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
+the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
+whole of CI took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in
+the kerquad spec group), on an otherwise idle 8-core machine.
 
 ## Layout of the tree
 

@@ -32,3 +32,32 @@ sweep alone, because the trim search before it resets the counts at each trial.
 The sign-off runs the cal bench 33 times (three corners, ten mismatch samples each and the
 nominal run), so the cal bench is about three quarters of the CPU time of the kerquad
 configuration. The startup bench runs six times, three of them for its planted fault.
+
+## After the merged extraction, the DAC of kit devices and the halved clock filter
+
+Commit 6468c07, the same conditions. The core is Magic's extraction with parallel fingers merged
+(53 devices instead of 256), each DAC has 84 MOSFETs instead of 106 (units as kit devices of
+m = 2, with the half bit and the discharge devices), two up shifters carry the half bits, and the
+comparator's clock filter resistor is halved.
+
+| Bench | Corner | Equations | Accepted | Rejected | Newton iterations | MOSFETs | Evaluations | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| cal | tt | 5,512 | 19,144 | 5,059 | 76,795 | 700 | 53.8 M | 392 s |
+| whole | tt | 5,512 | 18,132 | 4,785 | 74,181 | 700 | 51.9 M | 373 s |
+| startup | tt | 4,803 | 14,871 | 11,185 | 75,807 | 584 | 44.3 M | 345 s |
+| dac_disable | ss_cold, 3.0 V | 3,597 | 8,352 | 2,522 | 37,158 | 460 | 17.1 M | 133 s |
+| thd | tt, -40 C | 3,445 | 5,008 | 0 | 12,305 | 436 | 5.4 M | 38 s |
+| stb | tt, -40 C | 3,449 | | | 8,984 | 436 | 3.9 M | 24 s |
+| ls | tt, -40 C | 3,445 | 1,547 | 1 | 7,631 | 436 | 3.3 M | 23 s |
+| noise | tt, -40 C | 3,445 | | | 6,769 | 436 | 3.0 M | 18 s |
+| static | tt, -40 C | 3,445 | | | 2,825 | 436 | 1.2 M | 7 s |
+| bw | tt, -40 C | 3,445 | | | 2,243 | 436 | 1.0 M | 6 s |
+
+A cal run at tt went from 72.1 to 53.8 million evaluations, 25 % fewer, against the 50 % of its
+budget (35.9 million). Almost all of it came from the device count. The time points did not
+move, because no single node holds the step in the strobe and trim-change cycles (note on the CPU
+time of the strobe and trim-change cycles). The dac_disable row runs at 3.6 V, and the profile
+script has no `--at`, so its line is the same deck at the corner's 3.0 V.
+
+The budget is still missed. A further cut needs fewer MOSFETs that switch in every trial (the 23
+up shifters are 276 of the 700) or fewer events in each trial, both changes of the circuit.
