@@ -33,29 +33,29 @@ and every bench simulates Magic's extraction of it with parallel fingers merged 
 ## Results
 
 Every figure below was printed by `signoff run signoff/kerquad.toml` from `.ci/run` on a clean
-clone of commit c46ab73 with an empty HOME (SIGNOFF OPEN for kerquad, SIGNOFF PASS for core,
-105 minutes for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
--40 C) and ff_hot (ff, 3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads) with the other
+clone of commit 8b76fc8 with an empty HOME (SIGNOFF OPEN for kerquad, SIGNOFF PASS for core,
+46 minutes for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+-40 C) and ff_hot (ff, 3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
 blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
 schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
 for is given, and the project's own rows follow the locked ones.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 2 %FS | 0.3883 %FS | tt | met |
-| function | ≤ 2 %FS | 0.3883 %FS | tt | met |
-| offset_cal | ≤ 4 mV | 1.396 mV | ff_hot sample 4 | met |
-| offset_raw | reported | 8.897 mV | ff_hot sample 8 | reported |
+| function_tt | ≤ 2 %FS | 0.3683 %FS | tt | met |
+| function | ≤ 2 %FS | 0.3728 %FS | ff_hot | met |
+| offset_cal | ≤ 4 mV | 0.8003 mV | tt sample 6 | met |
+| offset_raw | reported | 6.282 mV | tt sample 1 | reported |
 | t_cal | ≤ 15 µs | 13.8 µs | tt | met |
-| power | ≤ 1.5 mW | 1.351 mW | tt | met |
-| static_err | ≤ 2 %FS | 1.093 %FS | ss_cold temp=-40 | met |
-| static_mismatch | ≤ 2 %FS | 1.998 %FS | ss_cold sample 7 | met |
-| bw_x | ≥ 1 MHz | 2.048 MHz | ss_cold temp=85 | met |
-| pm_dm | ≥ 55 deg | 85.41 deg | ff_hot temp=85 | met |
-| pm_cm | ≥ 55 deg | 79.74 deg | ff_hot temp=-40 | met |
-| dr | ≥ 60 dB | 60.85 dB | ss_cold temp=85 | met |
-| ls_stability | ≤ 10 % | 6.576 % | ff_hot temp=85 | met |
-| bias_startup | ≥ 1 | 1 | ff_hot | met |
+| power | ≤ 1.5 mW | 1.352 mW | tt | met |
+| static_err | ≤ 2 %FS | 1.114 %FS | ss_cold temp=-40 | met |
+| static_mismatch | ≤ 2 %FS | 1.275 %FS | tt sample 6 | met |
+| bw_x | ≥ 1 MHz | 2.116 MHz | ss_cold temp=85 | met |
+| pm_dm | ≥ 55 deg | 80.69 deg | ff_hot temp=85 | met |
+| pm_cm | ≥ 55 deg | 79.55 deg | ff_hot temp=-40 | met |
+| dr | ≥ 60 dB | 60.83 dB | ss_cold temp=85 | met |
+| ls_stability | ≤ 10 % | 6.707 % | ff_hot temp=85 | met |
+| bias_startup | ≥ 1 | 1 | tt | met |
 | model_agreement | ≤ 0.3 %FS | none |  | open, not built |
 | logic_bench | ≤ 0 | none |  | open, not built |
 | logic_reset | ≤ 0 | none |  | open, not built |
@@ -64,17 +64,24 @@ for is given, and the project's own rows follow the locked ones.
 | flow_setup_fast | ≥ 0 ns | none |  | open, not built |
 | flow_hold_fast | ≥ 0 ns | none |  | open, not built |
 | flow_route | ≤ 0 | none |  | open, not built |
-| thd | ≤ -46 dBc | -52.92 dBc | ss_cold | stretch, met |
-| drift | ≤ 2 mV | 0.5351 mV | tt sample 4 | stretch, met |
+| thd | ≤ -46 dBc | -52.93 dBc | ss_cold | stretch, met |
+| drift | ≤ 2 mV | 0.5616 mV | tt sample 3 | stretch, met |
 | *project's own* | | | | |
-| search_headroom | ≥ 2 codes | 24 codes | ff_hot sample 8 | met |
-| rating | ≤ 3.63 V | 3.626 V | ff_hot | met |
-| rating_cold_high | ≤ 3.63 V | 3.625 V | ss_cold vdd=3.6 | met |
+| search_headroom | ≥ 2 codes | 22 codes | ff_hot sample 1 | met |
+| xsearch_headroom | ≥ 2 codes | 27 codes | tt sample 5 | met |
+| rating | ≤ 3.63 V | 3.627 V | ff_hot | met |
+| rating_cold_high | ≤ 3.63 V | 3.626 V | ss_cold vdd=3.6 | met |
 | cascode_headroom | ≥ 250 mV | 258.2 mV | ff_hot temp=85 vdd=3.0 | met |
-| sink_headroom | ≥ 350 mV | 377.9 mV | ss_cold temp=85 vdd=3.0 | met |
-| bw_x_low_supply | ≥ 1 MHz | 2.048 MHz | ss_cold temp=85 vdd=3.0 | met |
-| static_err_low_supply | ≤ 2 %FS | 0.9206 %FS | ss_cold temp=85 vdd=3.0 | met |
-| ls_stability_low_supply | ≤ 10 % | 6.726 % | ff_hot temp=85 vdd=3.0 | met |
+| sink_headroom | ≥ 350 mV | 377.8 mV | ss_cold temp=85 vdd=3.0 | met |
+| bw_x_low_supply | ≥ 1 MHz | 2.116 MHz | ss_cold temp=85 vdd=3.0 | met |
+| static_err_low_supply | ≤ 2 %FS | 0.9483 %FS | ss_cold temp=85 vdd=3.0 | met |
+| ls_stability_low_supply | ≤ 10 % | 6.846 % | ff_hot temp=85 vdd=3.0 | met |
+| dac_disable | ≤ 3.63 V | 3.611 V | ss_cold vdd=3.6 | met |
+
+pm_dm fell from 85.41 to 80.69 deg and bw_x rose from 2.048 to 2.116 MHz when the benches moved to
+Magic's merged extraction of the core. Magic writes no pre_layout flag, so the kit adds its own
+pre-layout estimate of overlap and fringe capacitance on top of the extracted wiring, where
+signoff's own extraction sets pre_layout=0 (note on the merged extraction).
 
 signoff/core.toml judges the drawn core alone: zero DRC errors, an LVS match, capacitance-only
 extraction and core_static met (0.60, 0.78 and 0.50 %FS at tt, ss_cold and ff_hot), and its
@@ -146,7 +153,7 @@ load. The budgets are the plan's. The note on bench cost has the full profile be
 | whole | function_tt, function, rating, rating_cold_high | 373 s | 51.9 M | 90 s |
 | startup | bias_startup | 345 s | 44.3 M | 30 s |
 | dac_disable | dac_disable | 133 s (at 3.0 V) | 17.1 M | |
-| thd | thd | 38 s | 5.4 M | 60 s |
+| thd | thd | -52.93 s | ss_cold | 60 s |
 | stb | pm_dm, pm_cm | 24 s | 3.9 M | 10 s |
 | ls | ls_stability, ls_stability_low_supply | 23 s | 3.3 M | 10 s |
 | noise | dr | 18 s | 3.0 M | 10 s |
@@ -156,7 +163,8 @@ load. The budgets are the plan's. The note on bench cost has the full profile be
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
 whole of CI took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in
-the kerquad spec group), on an otherwise idle 8-core machine.
+the kerquad spec group), and 46 minutes (2,747 s, 41 of them in the kerquad spec group) at
+commit 8b76fc8, on an otherwise idle 8-core machine.
 
 ## Layout of the tree
 

@@ -77,42 +77,45 @@ follows 1/vz within 5 % over that range.
 
 | Row | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt | %FS | 0.3883 |  |  |
-| function | %FS | 0.3883 | 0.3301 | 0.3549 |
-| offset_cal | mV | 0.1643 to 1.382 | 0.08129 to 1.23 | 9.271e-05 to 1.396 |
-| offset_raw | mV | 0.4539 to 8.113 | 0.3475 to 6.473 | 0.6793 to 8.897 |
+| function_tt | %FS | 0.3683 |  |  |
+| function | %FS | 0.3683 | 0.3118 | 0.3728 |
+| offset_cal | mV | 0.04951 to 0.8003 | 0.02337 to 0.5691 | 0.04718 to 0.4668 |
+| offset_raw | mV | 0.5224 to 7.285 | 0.05865 to 5.118 | 1.2 to 10.49 |
 | t_cal | us | 13.8 | 13.8 | 13.8 |
-| power | mW | 1.351 |  |  |
-| static_err | %FS | 0.8659 to 1.073 | 0.9206 to 1.093 | 0.8134 to 0.9966 |
-| static_mismatch | %FS | 0.7832 to 1.606 | 0.7904 to 1.998 | 0.5543 to 1.67 |
-| bw_x | MHz | 2.545 to 3.261 | 2.048 to 2.584 | 3.161 to 4.138 |
-| pm_dm | deg | 89.03 to 90.06 | 88.61 to 92.1 | 85.41 to 86.3 |
-| pm_cm | deg | 80.07 to 80.37 | 80.16 to 80.66 | 79.74 to 80.02 |
-| dr | dB | 60.98 to 65.32 | 60.85 to 64.88 | 61.15 to 65.48 |
-| ls_stability | % | 2.732 to 4.003 | 1.141 to 3.134 | 5.424 to 6.576 |
+| power | mW | 1.352 |  |  |
+| static_err | %FS | 0.9137 to 1.082 | 0.9483 to 1.114 | 0.8797 to 1.025 |
+| static_mismatch | %FS | 0.6654 to 1.275 | 0.7538 to 1.185 | 0.5083 to 0.8976 |
+| bw_x | MHz | 2.634 to 3.384 | 2.116 to 2.679 | 3.27 to 4.303 |
+| pm_dm | deg | 84.99 to 86.17 | 84.75 to 88.7 | 80.69 to 81.69 |
+| pm_cm | deg | 79.91 to 80.21 | 80.01 to 80.52 | 79.55 to 79.84 |
+| dr | dB | 60.97 to 65.31 | 60.83 to 64.86 | 61.14 to 65.47 |
+| ls_stability | % | 2.822 to 4.064 | 1.211 to 3.125 | 5.534 to 6.707 |
 | bias_startup |  | 1 | 1 | 1 |
-| thd | dBc | -57.06 | -52.92 | -59.75 |
-| drift | mV | 0.1624 to 0.5351 |  |  |
-| search_headroom |  | 25 to 31 | 25 to 31 | 24 to 30 |
-| rating | V | 3.324 | 3.02 | 3.626 |
-| rating_cold_high | V |  | 3.625 |  |
-| cascode_headroom | mV |  | 290.2 | 258.2 |
-| sink_headroom | mV |  | 377.9 | 406.9 |
-| bw_x_low_supply | MHz |  | 2.048 | 3.117 |
-| static_err_low_supply | %FS |  | 0.9206 | 0.8288 |
-| ls_stability_low_supply | % |  |  | 6.726 |
+| thd | dBc | -57.08 | -52.93 | -59.76 |
+| drift | mV | 0.1323 to 0.5616 |  |  |
+| search_headroom |  | 24 to 31 | 24 to 31 | 22 to 30 |
+| xsearch_headroom |  | 27 to 31 | 27 to 31 | 27 to 31 |
+| rating | V | 3.324 | 3.02 | 3.627 |
+| rating_cold_high | V |  | 3.626 |  |
+| cascode_headroom | mV |  | 290.1 | 258.2 |
+| sink_headroom | mV |  | 377.8 | 406.9 |
+| bw_x_low_supply | MHz |  | 2.116 | 3.225 |
+| static_err_low_supply | %FS |  | 0.9483 | 0.8875 |
+| ls_stability_low_supply | % |  |  | 6.846 |
+| dac_disable | V |  | 3.611 |  |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| full-scale output of the best fit, whole bench (mV) | 254.2 | 248.7 | 263.8 |
+| full-scale output of the best fit, whole bench (mV) | 254.2 | 248.8 | 263.8 |
 | enable to ready with bias_en and en together, whole bench (µs) | 21.1 | 25.9 | 18.6 |
 | core_static, the drawn core alone (%FS) | 0.60 | 0.78 | 0.50 |
 
 The first table was made by `scripts/datasheet_table.py` from the `values.csv` of the sign-off
-run of commit c46ab73 named in the README, and the second was read from the post logs of the same
+run of commit 8b76fc8 named in the README, and the second was read from the post logs of the same
 run and of its core configuration. Every figure comes from benches that simulate the extracted
 core. Rows with a range give the spread over temperature or mismatch samples at that corner; the
-crossing rows (rating_cold_high and the five after it) run at 85 C and 3.0 V, or at 3.6 V for rating_cold_high.
+crossing rows (rating_cold_high and the five after it) run at 85 C and 3.0 V, or at 3.6 V for rating_cold_high,
+and dac_disable runs at ss_cold with vdda at 3.6 V.
 
 drift is a stretch row, and its trim does not come from the SAR. The drift bench finds the code at
 27 C by a DC search that reads the sign of the output at each trial, as an exact comparator would,
