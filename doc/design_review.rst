@@ -211,7 +211,8 @@ run that covers it. A run named as still to come has not been made, and its row 
        reset overlaps the trim change. A cal run at tt then costs 54.7 million evaluations
        (78,184 iterations, 700 MOSFETs, ``scripts/profile.py cal`` at commit 4d1f7a5), against the
        35.9 million of the budget. No single node holds the step in the busy cycles (note on the
-       CPU time of the strobe and trim-change cycles).
+       CPU time of the strobe and trim-change cycles). CI on a clean clone of commit 8b76fc8 took
+       46 minutes.
      - Note on bench cost; listed on ``signoff/pending`` as ``cpu_time``.
    * - G2
      - static_mismatch met by 0.002 % FS (1.998 % FS at ss_cold sample 7), because the rounded
@@ -219,6 +220,8 @@ run that covers it. A run named as still to come has not been made, and its row 
      - serious
      - The SAR applies c1 + c2 + 1 in half steps through a half-weight bit of each DAC, which only
        the applied result uses. The searches keep their steps, ranges and timing (t_cal 13.8 µs).
+       In the sign-off run of commit 8b76fc8 the worst of the 30 samples is 1.275 % FS (tt sample
+       6), offset_cal at most 0.80 mV, and both searches of each pair keep 22 codes or more.
      - Rows ``static_mismatch``, ``offset_cal``, ``search_headroom`` and ``xsearch_headroom``
        with their samples; the cal post's known-answer test of the rule.
    * - G3
