@@ -74,7 +74,8 @@ from `signoff sim signoff/kerquad.toml bw --corner tt -j 1`. With pre_layout=0 t
 netlist gives the finger-by-finger phase margins within 0.001 deg and the same bandwidths. As
 Magic writes it, pm_dm falls by 4 deg and bw_x rises by 3.5 %. Both rows keep a wide margin to
 their limits (55 deg, 1 MHz), but they are judged with the kit's pre-layout capacitance added,
-and this stays open until the sign-off applies the same pre_layout to a given netlist.
+and this stays open on the pending list (merged_pre_layout) until the sign-off applies the same
+pre_layout to a given netlist.
 
 ## Dummies and junction areas
 
