@@ -55,12 +55,17 @@ def whole(args):
     show_fit("prod_err_pct", xs, ys, outs)
     show("ready_us", ready * 1e6)
 
-    # DEVICE STRESS AT EVERY NATIVE TIME POINT
+    show_stress(traces)
+
+
+def show_stress(traces):
+    """Largest terminal voltages of every hv device at every native time point; returns the devices found."""
     found = stress.devices(*stress.read_netlist(folder() / "run.sp", folder() / "cells.spice"))
-    worst = stress.largest(traces, found, np.arange(time.size))
+    worst = stress.largest(traces, found, np.arange(traces["time"].size))
     for key, (volts, device) in worst.items():
         show(f"max_{key}_v", volts)
     print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
+    return found
 
 
 # ENABLE PULSES
@@ -73,11 +78,7 @@ def disable(args):
     end = args.first + sum(widths) + args.pulses * args.gap
     if time[-1] < end - 1e-12:
         raise waves.WaveError(f"the transient ends at {time[-1] * 1e6:.3f} us, before the last pulse's window ends at {end * 1e6:.3f} us")
-    found = stress.devices(*stress.read_netlist(folder() / "run.sp", folder() / "cells.spice"))
-    worst = stress.largest(traces, found, np.arange(time.size))
-    for key, (volts, device) in worst.items():
-        show(f"max_{key}_v", volts)
-    print(f"largest terminal voltage {worst['any'][0]:.3f} V on {worst['any'][1]}")
+    found = show_stress(traces)
 
     rise = args.first
     for width in widths:
@@ -117,7 +118,7 @@ def searches(traces, time, strobes, logic_high):
     if len(strobes) != 6 * len(SEARCHES):
         raise waves.WaveError(f"{len(strobes)} strobes, not the {6 * len(SEARCHES)} of four 6-bit searches")
     # the offset trim's half bit is applied, and may be high, through the x searches
-    if any(high_at(traces, time, at, "xdut.trimh") for at in strobes[:12]) or \
+    if any(high_at(traces, time, at, "xdut.trimh") for at in strobes[:2 * 6]) or \
             any(high_at(traces, time, at, "xdut.xtrimh") for at in strobes):
         raise waves.WaveError("a half-weight bit is high during its own search")
     finals, trials = [], []

@@ -19,7 +19,7 @@ module kerquad_sar_cosim (
       .xtrim   (out_bits[16:11]),
       .ref_pos (out_bits[17]),
       .ref_neg (out_bits[18]),
-      .trim_half (out_bits[19]),
-      .xtrim_half(out_bits[20])
+      .trim_half  (out_bits[19]),
+      .xtrim_half (out_bits[20])
   );
 endmodule

@@ -1,7 +1,7 @@
 """Cost of one bench run as ngspice counts it: Newton iterations times MOSFETs.
 
-signoff sim writes the run's deck, which is copied with `rusage all` and `inventory` added before
-its .endc and run again by ngspice alone, so the figures are those of the signed-off deck.
+signoff sim writes the run's deck, which is copied with `rusage all` and `inventory` added to its
+last control block and run again by ngspice alone, so the figures are those of the signed-off deck.
 """
 
 import argparse
@@ -39,7 +39,7 @@ def deck(config, bench, corner, sample, out):
         while time.monotonic() < deadline:
             runs = sorted(sim.glob(pattern))
             if sample is not None:
-                runs = [run for run in runs if f"sample_{sample}" in run.parent.name]
+                runs = [run for run in runs if run.parent.name.endswith(f"sample_{sample}")]
             else:
                 runs = [run for run in runs if "sample" not in run.parent.name]
             if runs and (runs[0].parent / "run.log").exists():
