@@ -211,8 +211,8 @@ run that covers it. A run named as still to come has not been made, and its row 
        reset overlaps the trim change. A cal run at tt then costs 54.7 million evaluations
        (78,184 iterations, 700 MOSFETs, ``scripts/profile.py cal`` at commit 4d1f7a5), against the
        35.9 million of the budget. No single node holds the step in the busy cycles (note on the
-       CPU time of the strobe and trim-change cycles). CI on a clean clone of commit 8b76fc8 took
-       46 minutes.
+       CPU time of the strobe and trim-change cycles). CI on a clean clone took 46 minutes at
+       commit 8b76fc8 and 51 minutes at commit dccd0cb.
      - Note on bench cost; listed on ``signoff/pending`` as ``cpu_time``.
    * - G2
      - static_mismatch met by 0.002 % FS (1.998 % FS at ss_cold sample 7), because the rounded

@@ -163,8 +163,10 @@ load. The budgets are the plan's. The note on bench cost has the full profile be
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
 whole of CI took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in
-the kerquad spec group), and 46 minutes (2,747 s, 41 of them in the kerquad spec group) at
-commit 8b76fc8, on an otherwise idle 8-core machine.
+the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec group) at commit
+8b76fc8, and 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit
+dccd0cb with an empty HOME, on an otherwise idle 8-core machine. The circuit and the benches'
+decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for all three.
 
 ## Layout of the tree
 
