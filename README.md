@@ -105,8 +105,8 @@ What is not built yet or not met is listed in `signoff/pending`:
   right)
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
-- the CPU time of the benches: a cal run at tt takes 54.7 million device evaluations against the
-  35.9 million of its budget (note on bench cost)
+- the CPU time of the benches: a cal run at tt takes 53.8 million device evaluations against the
+  35.9 million of its budget, after three recorded cuts (note on bench cost)
 - the crossing runner, which judges block benches by criteria of its own where signoff should
   (review of the drawn core, G4)
 
@@ -153,7 +153,7 @@ load. The budgets are the plan's. The note on bench cost has the full profile be
 | whole | function_tt, function, rating, rating_cold_high | 373 s | 51.9 M | 90 s |
 | startup | bias_startup | 345 s | 44.3 M | 30 s |
 | dac_disable | dac_disable | 133 s (at 3.0 V) | 17.1 M | |
-| thd | thd | -52.93 s | ss_cold | 60 s |
+| thd | thd | 38 s (at -40 C) | 5.4 M | 60 s |
 | stb | pm_dm, pm_cm | 24 s | 3.9 M | 10 s |
 | ls | ls_stability, ls_stability_low_supply | 23 s | 3.3 M | 10 s |
 | noise | dr | 18 s | 3.0 M | 10 s |

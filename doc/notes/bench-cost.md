@@ -61,3 +61,33 @@ script has no `--at`, so its line is the same deck at the corner's 3.0 V.
 
 The budget is still missed. A further cut needs fewer MOSFETs that switch in every trial (the 23
 up shifters are 276 of the 700) or fewer events in each trial, both changes of the circuit.
+
+## What remains, and why the budget stays open
+
+The accepted points of the cal run at tt at commit 6468c07 (profile run above) fall as below, read
+from its raw file by the time of each point.
+
+| Span | Accepted points |
+|---|---|
+| supply ramp and bias start-up, 0 to 13.5 µs | 1,702 |
+| calibration, 54 busy cycles (trim changes, strobes, exchange, turns, apply) | 10,881 |
+| calibration, 84 quiet cycles | 2,257 |
+| release and the 9 by 9 grid, 27.3 to 86.1 µs | 4,322 |
+
+The 700 MOSFETs that every Newton iteration evaluates are about 276 in the 23 up shifters (12 each
+with the kit inverter), 168 in the two DACs, 81 in the shift servo, 53 in the merged core, 46 in
+the bias and 35 in the comparator. We weighed the cuts that are left against the circuit:
+
+- Driving the DAC switches straight from the 1.2 V logic would remove 14 shifters and 14 bit
+  inverters (224 devices), because the switch sources sit near 1 V. The specification joins the
+  comparator and the DAC to the logic through cross-coupled level shifters, so we did not take it.
+- Driving each switch pair from the shifter's two outputs would remove the 7 bit inverters of each
+  DAC (56 devices, 8 %). Those inverters hold the off switch gates against the tp step at a trim
+  edge, with pull-ups of a quarter of the switch width (note on the DAC switch gates lifted above
+  vdda). The shifter's cross pull-up is 1/0.8 µm, which lifted d4b 32 mV above vdda and broke the
+  rating when the inverters had that size.
+- The busy cycles cost what their events cost (note on the CPU time of the strobe and trim-change
+  cycles), and the number of trials is set by the four 6-bit searches.
+
+Neither remaining cut reaches the budget alone: 644 MOSFETs would need 55,700 iterations, 27 %
+fewer than today. The row stays open at 53.8 million evaluations.
