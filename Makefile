@@ -50,10 +50,12 @@ $(BUILD)/extract/core.spice: $(BUILD)/layout/core.gds layout/extract.tcl spice/c
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl < /dev/null
 	test -s $@
 
-# datasheet plots, from a signoff sim of the static and cal benches at tt
+# datasheet plots, from a signoff sim of the static, cal, bw and noise benches at tt
 plots: all
 	signoff sim signoff/kerquad.toml static --corner tt
 	signoff sim signoff/kerquad.toml cal --corner tt --samples 0
+	signoff sim signoff/kerquad.toml bw --corner tt --samples 0
+	signoff sim signoff/kerquad.toml noise --corner tt --samples 0
 	$(PYTHON) scripts/plots.py $(BUILD)/signoff doc/img
 
 # block benches at the crossings, two ngspice runs at a time; the table lands in build/crossings

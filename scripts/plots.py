@@ -1,7 +1,7 @@
 """Datasheet plots from the raw files of a signoff sim run at tt.
 
-usage: python3 scripts/plots.py RUNS OUT, where RUNS holds the spec folders of the static and cal
-benches (build/signoff/kerquad.sim.BENCH/spec) and OUT is the folder for the PNG files."""
+usage: python3 scripts/plots.py RUNS OUT, where RUNS holds the spec folders of the static, cal, bw
+and noise benches (build/signoff/kerquad.sim.BENCH/spec) and OUT is the folder for the PNG files."""
 
 import sys
 from pathlib import Path
@@ -60,11 +60,46 @@ def calibration(folder, out):
     figure.savefig(out / "calibration_tt.png", dpi=80)
 
 
+def x_path(folder, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for temperature in (-40, 27, 85):
+        traces = raw.read(folder / "bw" / f"tt_temp_{temperature}" / "bw.raw")
+        frequency = traces["frequency"].real
+        gain = np.abs(traces["v(outp)"] - traces["v(outm)"])
+        axis.semilogx(frequency, 20 * np.log10(gain / gain[0]), label=f"{temperature} C")
+    axis.set_ylim(-20, 6)
+    axis.axhline(-3, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("x to output, relative to 10 kHz (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("x-path response, y at full scale, tt, bw bench, extracted core")
+    figure.tight_layout()
+    figure.savefig(out / "x_path_tt.png", dpi=80)
+
+
+def output_noise(folder, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    labels = {"00": "x = 0, y = 0", "0f": "x = 0, y = FS", "f0": "x = FS, y = 0"}
+    for state, label in labels.items():
+        traces = raw.read(folder / "noise" / "tt_temp_27" / f"noise_{state}.raw")
+        axis.loglog(traces["frequency"].real, np.abs(traces["onoise_spectrum"]) * 1e9, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/√Hz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("Differential output noise, tt, 27 C, noise bench (.noise), extracted core")
+    figure.tight_layout()
+    figure.savefig(out / "noise_tt.png", dpi=80)
+
+
 def main():
     runs, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
     static_curves(runs / "kerquad.sim.static" / "spec", out)
     calibration(runs / "kerquad.sim.cal" / "spec", out)
+    x_path(runs / "kerquad.sim.bw" / "spec", out)
+    output_noise(runs / "kerquad.sim.noise" / "spec", out)
 
 
 if __name__ == "__main__":
