@@ -19,6 +19,11 @@ $(BUILD)/rtl/kerquad_sar.vvp: rtl/kerquad_sar_cosim.sv rtl/kerquad_sar.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the SAR's self-checking bench and reset test in Icarus; logs in build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) -m kerquad.logic
+
 signoff: all
 	signoff run signoff/kerquad.toml
 
