@@ -169,8 +169,13 @@ module kerquad_sar_tb;
       fail($sformatf("search %0d lands on %0d, its crossing is %f", search, result, crossing));
   endtask
 
+  function automatic logic within_range(input real crossing);
+    return crossing >= 0.0 && crossing < 64.0;
+  endfunction
+
+  // A search whose crossing lies outside the codes clips, and the mean moves with it.
   task automatic check_pair(input string trim_name, input int first, input int second, input logic [5:0] code,
-                            input logic half, input real crossing);
+                            input logic half, input real crossing, input logic clipped);
     int  sum;
     real applied;
     sum = first + second + 1;
@@ -178,7 +183,7 @@ module kerquad_sar_tb;
       fail($sformatf("%s is %0d + %b/2 after searches %0d and %0d, expected %0d + %0d/2", trim_name, code, half,
                      first, second, sum >> 1, sum & 1));
     applied = code + 0.5 * half;
-    if (first > 0 && first < 63 && second > 0 && second < 63 && magnitude(applied - crossing) > 0.5)
+    if (!clipped && magnitude(applied - crossing) > 0.5)
       fail($sformatf("%s applies %f, more than half a step from %f", trim_name, applied, crossing));
   endtask
 
@@ -210,7 +215,8 @@ module kerquad_sar_tb;
     crossing_exchanged = offset_crossing - comparator_offset;
     check_search(0, STRAIGHT, crossing_straight, searches[0]);
     check_search(1, EXCHANGED, crossing_exchanged, searches[1]);
-    check_pair("trim", searches[0], searches[1], trim, trim_half, offset_crossing);
+    check_pair("trim", searches[0], searches[1], trim, trim_half, offset_crossing,
+               !within_range(crossing_straight) || !within_range(crossing_exchanged));
 
     residual = trim + 0.5 * trim_half - offset_crossing;
     for (int trial = 12; trial < 24; trial++)
@@ -219,7 +225,8 @@ module kerquad_sar_tb;
     crossing_negative = x_crossing + (comparator_offset - residual) / x_step;
     check_search(2, X_POSITIVE, crossing_positive, searches[2]);
     check_search(3, X_NEGATIVE, crossing_negative, searches[3]);
-    check_pair("xtrim", searches[2], searches[3], xtrim, xtrim_half, x_crossing);
+    check_pair("xtrim", searches[2], searches[3], xtrim, xtrim_half, x_crossing,
+               !within_range(crossing_positive) || !within_range(crossing_negative));
 
     $display("%s: searches %0d %0d %0d %0d, trim %0d + %0d/2, xtrim %0d + %0d/2, ready after %0d cycles", case_name,
              searches[0], searches[1], searches[2], searches[3], trim, trim_half, xtrim, xtrim_half, rise - start);
