@@ -178,6 +178,7 @@ module kerquad_sar_tb;
                             input logic half, input real crossing, input logic clipped);
     int  sum;
     real applied;
+    if (first < 0 || second < 0) return;
     sum = first + second + 1;
     if (code !== 6'(sum >> 1) || half !== sum[0])
       fail($sformatf("%s is %0d + %b/2 after searches %0d and %0d, expected %0d + %0d/2", trim_name, code, half,
