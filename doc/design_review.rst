@@ -40,7 +40,9 @@ run that covers it. A run named as still to come has not been made, and its row 
      - serious
      - Both searches keep a bit while the output is below the threshold, and the code is
        floor((c1 + c2 + 2)/2).
-     - ``cal`` bench (``offset_cal``). The self-checking logic bench is still to come.
+     - ``cal`` bench (``offset_cal``) and the ``logic`` bench, whose searches meet crossings at
+       fractional codes with comparator offsets of both signs, each checked against the floor of
+       its crossing and the pair against c1 + c2 + 1 in half steps.
    * - R4
      - Bridges fixed at 1.2 V never show the shifters at vddd = 1.08 V.
      - serious
@@ -56,7 +58,9 @@ run that covers it. A run named as still to come has not been made, and its row 
      - ``startup`` bench (``bias_startup``) toggles bias_en at 3.0 V and 3.6 V. The planted
        fault ``startup_gate`` (the gate of the injection device M11 on vgn instead of su) leaves
        the bias dead at tt, where bias_startup reads 0 (``signoff sim ... startup`` on a patched
-       copy). At ff_hot the same copy starts from junction leakage alone and reads 1.
+       copy). At ff_hot the same copy starts from junction leakage alone and reads 1. The
+       ``logic`` bench raises en before bias_ok, drops bias_ok in a search and checks that ready
+       stays low until 138 cycles after bias_ok returns.
    * - R6
      - Rail-to-rail hv devices see 3.6 V at ff_hot, above the kit's 3.3 V rating.
      - moderate

@@ -78,6 +78,11 @@ for is given, and the project's own rows follow the locked ones.
 | ls_stability_low_supply | ≤ 10 % | 6.846 % | ff_hot temp=85 vdd=3.0 | met |
 | dac_disable | ≤ 3.63 V | 3.611 V | ss_cold vdd=3.6 | met |
 
+The SAR's logic bench came after that run. `signoff sim signoff/kerquad.toml logic` at commit
+29a556d printed failures = 0 and unknown_outputs = 0 on the RTL in Icarus, so logic_bench and
+logic_reset are met. On a patched copy the planted fault no_inversion gave failures = 18, so
+logic_bench misses (SAR logic bench, Results).
+
 pm_dm fell from 85.41 to 80.69 deg and bw_x rose from 2.048 to 2.116 MHz when the benches moved to
 Magic's merged extraction of the core. Magic writes no pre_layout flag, so the kit adds its own
 pre-layout estimate of overlap and fringe capacitance on top of the extracted wiring, where
@@ -97,8 +102,7 @@ drawn from the current GDS by `scripts/layout_png.py`.
 What is not built yet or not met is listed in `signoff/pending`:
 
 - the Python error and noise model, its model bench and its 200 mismatch draws
-- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the two
-  planted faults that go with the model and the logic
+- the SAR's OpenROAD flow, and the planted fault that goes with the model
 - two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at
   ss, -40 C, 3.0 V, which leaves the quads 2 and 22 mV short of their 0.15 V triode margin, and
   the comparator's decision delay at ss, 85 C, 3.0 V (24.3 ns against 20 ns, every decision
@@ -179,5 +183,5 @@ decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for
 | `rtl/` | the SAR in SystemVerilog and its co-simulation shell |
 | `benches/` | sign-off benches; `benches/blocks/` holds the block benches |
 | `kerquad/` | measurement code used by the benches' post scripts |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
+| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/logic/` the SAR's bench and reset test, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
