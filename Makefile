@@ -4,7 +4,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout extract test signoff plots crossings cal-ends clean
+.PHONY: all netlists rtl layout extract flow test signoff plots crossings cal-ends clean
 
 all: netlists rtl layout extract
 
@@ -15,6 +15,21 @@ rtl: $(BUILD)/rtl/kerquad_sar.vvp
 $(BUILD)/rtl/kerquad_sar.vvp: rtl/kerquad_sar_cosim.sv rtl/kerquad_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# the SAR through the kit's stock OpenROAD flow, from a clean work folder; wall time in wall_s
+FLOW_WORK := $(abspath $(BUILD)/flow)
+FLOW_FINAL := $(FLOW_WORK)/results/ihp-sg13g2/kerquad_sar/base/6_final.odb
+FLOW_CORES ?= 2
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): rtl/kerquad_sar.sv $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	start=$$(date +%s) && \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 && \
+	echo $$(( $$(date +%s) - start )) > $(FLOW_WORK)/wall_s || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+	test -s $@
 
 test:
 	$(PYTHON) -m pytest -q tests
