@@ -87,6 +87,24 @@ signoff/core.toml judges the drawn core alone: zero DRC errors, an LVS match, ca
 extraction and core_static met (0.60, 0.78 and 0.50 %FS at tt, ss_cold and ff_hot), and its
 planted fault (the output quad's gates exchanged in the layout script) fails lvs.
 
+The five flow rows were not built at that run. The SAR goes through the kit's stock OpenROAD
+flow (`make flow`, configuration and SDC in `flow/`), and the flow bench times the routed block in
+OpenSTA with the flow's extracted parasitics, once with the slow Liberty (1.08 V, 125 C) alone and
+once with the fast one (1.32 V, -40 C), under the SDC's 5 % derate. `signoff sim
+signoff/kerquad.toml flow --corner tt` at commit dd040b8 printed these figures of the routed
+layout:
+
+| Figure | Slow | Fast |
+|---|---|---|
+| worst setup slack | 9.714 ns | 9.885 ns |
+| worst hold slack | 0.410 ns | 0.143 ns |
+
+The detailed router ended with 0 violations. The block has 461 standard cells (52 flip-flops)
+with 6,361 µm² of cell area on a die of 167.4 by 167.4 µm, and the flow took 98 s of wall time on
+two cores. The setup slack is that of the 10 ns bound on en and bias_ok into their synchronisers.
+The comparator's decision, which arrives 50 ns after the clock edge in the SDC, keeps 48.4 ns at
+the slow corner.
+
 The datasheet in `doc/datasheet.md` lists the figures per corner. `scripts/plots.py` draws
 `doc/img/static_tt.png` and `doc/img/calibration_tt.png` from the static bench's tt, 27 C raw
 file and the cal bench's tt raw file of the sign-off run of commit c46ab73. `doc/img/core_layout.png` is
@@ -97,8 +115,8 @@ drawn from the current GDS by `scripts/layout_png.py`.
 What is not built yet or not met is listed in `signoff/pending`:
 
 - the Python error and noise model, its model bench and its 200 mismatch draws
-- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the two
-  planted faults that go with the model and the logic
+- the self-checking SAR bench and the Icarus reset test, with the two planted faults that go
+  with the model and the logic
 - two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at
   ss, -40 C, 3.0 V, which leaves the quads 2 and 22 mV short of their 0.15 V triode margin, and
   the comparator's decision delay at ss, 85 C, 3.0 V (24.3 ns against 20 ns, every decision
@@ -131,14 +149,21 @@ Set up the Python package, build the netlists and the SAR, and run the main benc
 python3 -m venv build/venv && build/venv/bin/pip install ".[test]" && export PATH=$PWD/build/venv/bin:$PATH && make all && signoff sim signoff/kerquad.toml whole --corner tt
 ```
 
+Take the SAR through the kit's OpenROAD flow in `$FLOW_HOME` into `build/flow` (about two
+minutes), and time it at both stdcell corners:
+
+```
+make flow && signoff sim signoff/kerquad.toml flow
+```
+
 Run the tests of the measurement code:
 
 ```
 make test
 ```
 
-The machine must have ngspice 45 with OSDI and XSPICE, Icarus Verilog, xschem and the IHP kit in
-`$PDK_ROOT`. The measurement code reads ngspice raw files with spicelib.
+The machine must have ngspice 45 with OSDI and XSPICE, Icarus Verilog, xschem, the IHP kit in
+`$PDK_ROOT`, and OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`. The measurement code reads ngspice raw files with spicelib.
 
 ## CPU time
 
@@ -168,6 +193,10 @@ the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec gro
 dccd0cb with an empty HOME, on an otherwise idle 8-core machine. The circuit and the benches'
 decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for all three.
 
+CI runs `make flow` once before the sign-off, which adds the flow's 98 s of wall time on two
+cores (122 CPU-s for the flow and the bench together, commit dd040b8), and the flow bench then
+only times the routed block.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -177,6 +206,7 @@ decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for
 | `layout/` | the Magic scripts that draw the core (`make layout`) and extract it with parallel fingers merged (`make extract`) |
 | `scripts/` | generators of bench inputs and pictures, and the datasheet table |
 | `rtl/` | the SAR in SystemVerilog and its co-simulation shell |
+| `flow/` | the SAR's configuration and SDC for the kit's OpenROAD flow (`make flow`) |
 | `benches/` | sign-off benches; `benches/blocks/` holds the block benches |
 | `kerquad/` | measurement code used by the benches' post scripts |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
