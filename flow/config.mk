@@ -24,6 +24,7 @@ export MAKE_TRACKS = $(KERQUAD_FLOW)/make_tracks.tcl
 # CLOCK TREE
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Timing is repaired in post_cts.tcl instead, once the SDC has been read again over the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KERQUAD_FLOW)/post_cts.tcl
 

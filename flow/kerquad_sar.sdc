@@ -4,7 +4,7 @@ current_design kerquad_sar
 create_clock -name clk -period 100 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
-set_clock_transition 1.0 [get_clocks clk]
+set_input_transition 1.0 [get_ports clk]
 
 # DERATE
 set_timing_derate -early 0.95

@@ -1,6 +1,3 @@
-"""The SAR through the kit's OpenROAD flow: worst slack of the routed block at each stdcell corner
-alone, and the detailed router's violation count."""
-
 import json
 import math
 import os
