@@ -91,18 +91,18 @@ The five flow rows were not built at that run. The SAR goes through the kit's st
 flow (`make flow`, configuration and SDC in `flow/`), and the flow bench times the routed block in
 OpenSTA with the flow's extracted parasitics, once with the slow Liberty (1.08 V, 125 C) alone and
 once with the fast one (1.32 V, -40 C), under the SDC's 5 % derate. `signoff sim
-signoff/kerquad.toml flow --corner tt` at commit dd040b8 printed these figures of the routed
+signoff/kerquad.toml flow --corner tt` at commit abed2f7 printed these figures of the routed
 layout:
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | 9.714 ns | 9.885 ns |
-| worst hold slack | 0.410 ns | 0.143 ns |
+| worst setup slack | 9.718 ns | 9.886 ns |
+| worst hold slack | 0.390 ns | 0.127 ns |
 
-The detailed router ended with 0 violations. The block has 461 standard cells (52 flip-flops)
-with 6,361 µm² of cell area on a die of 167.4 by 167.4 µm, and the flow took 98 s of wall time on
+The detailed router ended with 0 violations. The block has 462 standard cells (52 flip-flops)
+with 6,369 µm² of cell area on a die of 167.4 by 167.4 µm, and the flow took 122 s of wall time on
 two cores. The setup slack is that of the 10 ns bound on en and bias_ok into their synchronisers.
-The comparator's decision, which arrives 50 ns after the clock edge in the SDC, keeps 48.4 ns at
+The comparator's decision, which arrives 50 ns after the clock edge in the SDC, keeps 48.7 ns at
 the slow corner.
 
 The datasheet in `doc/datasheet.md` lists the figures per corner. `scripts/plots.py` draws
@@ -193,8 +193,8 @@ the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec gro
 dccd0cb with an empty HOME, on an otherwise idle 8-core machine. The circuit and the benches'
 decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for all three.
 
-CI runs `make flow` once before the sign-off, which adds the flow's 98 s of wall time on two
-cores (122 CPU-s for the flow and the bench together, commit dd040b8), and the flow bench then
+CI runs `make flow` once before the sign-off, which adds the flow's 122 s of wall time on two
+cores (149 CPU-s for the flow and the bench together, commit abed2f7), and the flow bench then
 only times the routed block.
 
 ## Layout of the tree
