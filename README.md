@@ -111,8 +111,8 @@ The comparator's decision, which arrives 50 ns after the clock edge in the SDC, 
 the slow corner.
 
 The datasheet in `doc/datasheet.md` lists the figures per corner. `scripts/plots.py` draws
-`doc/img/static_tt.png` and `doc/img/calibration_tt.png` from the static bench's tt, 27 C raw
-file and the cal bench's tt raw file of the sign-off run of commit c46ab73. `doc/img/core_layout.png` is
+`doc/img/static_tt.png`, `calibration_tt.png`, `x_path_tt.png` and `noise_tt.png` from the raw files
+of `make plots` (signoff sim at tt) at commit 42905d0. `doc/img/core_layout.png` is
 drawn from the current GDS by `scripts/layout_png.py`.
 
 ## Open items

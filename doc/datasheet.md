@@ -126,3 +126,20 @@ mismatch samples at that corner. The crossing rows (rating_cold_high and the fiv
 drift is a stretch row, and its trim does not come from the SAR. The drift bench finds the code at
 27 C by a DC search that reads the sign of the output at each trial, as an exact comparator would,
 applies that code plus half a step as the SAR would, and holds it at -40 C and 85 C.
+
+## Plots
+
+Each plot is drawn by `scripts/plots.py` from the raw files of `make plots` (signoff sim of the
+static, cal, bw and noise benches at tt, nominal devices) at commit 42905d0, whose circuit is that
+of the sign-off run above. Every bench simulates the extracted core. The layout is drawn from the
+GDS by `scripts/layout_png.py`.
+
+![Static transfer and error against the best-fit k·x·y](img/static_tt.png)
+
+![Calibration: output and both trim codes](img/calibration_tt.png)
+
+![x-path response with y at full scale](img/x_path_tt.png)
+
+![Differential output noise density](img/noise_tt.png)
+
+![Drawn core](img/core_layout.png)
