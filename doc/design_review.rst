@@ -39,7 +39,7 @@ run that covers it. A run named as still to come has not been made, and its row 
      - Rounding that ignores the side of each search leaves up to 1.45 steps.
      - serious
      - Both searches keep a bit while the output is below the threshold, and the code is
-       floor((c1 + c2 + 2)/2).
+       floor((c1 + c2 + 2)/2), revised at G2 to c1 + c2 + 1 in half steps.
      - ``cal`` bench (``offset_cal``) and the ``logic`` bench, whose searches meet crossings at
        fractional codes with comparator offsets of both signs, each checked against the floor of
        its crossing and the pair against c1 + c2 + 1 in half steps.
@@ -160,8 +160,10 @@ run that covers it. A run named as still to come has not been made, and its row 
        vdda-level bench controls, the replica's width, stale documents.
      - minor
      - Replica M14 at quad_in's 10.2 µm; documents brought up to date; the remaining items are
-       listed on ``signoff/pending`` or left to the THD and model work.
-     - Row ``ls_stability_low_supply``; note on bench controls through the up shifters; the
+       listed on ``signoff/pending`` or left to the model work. The thd bench now takes its trim
+       from the DC search with both inputs at zero and reads four periods after 5 µs.
+     - Row ``ls_stability_low_supply``; row ``thd`` (stretch, -57.07 dBc at tt with
+       ``signoff sim ... thd --corner tt`` at commit 42905d0); note on bench controls through the up shifters; the
        quads' triode margin and the servo's overdrive in the block benches at the crossings
        (``make crossings``), which miss at ss, -40 C, 3.0 V and stand on ``signoff/pending``.
    * - F7
