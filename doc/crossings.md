@@ -5,8 +5,8 @@ Each block's shortest bench runs once at the crossings of the specification's ra
 `build/crossings/CROSSING/` with the corner sections of the kit's libraries, `.temp`, every
 temperature of the control section, and vdd and vddd replaced, runs it with `scripts/ngrun`, two
 ngspice runs at a time, and judges the figures that the bench prints against the criterion beside
-it in the table below. The runs below were made at commit 449cc90 with nominal devices (no
-mismatch, so no seed) and took about 17 CPU minutes. They simulate the schematics, the core
+it in the table below. The runs below were made at commit 4e474fb with nominal devices (no
+mismatch, so no seed) and took 15.6 CPU minutes (7.9 minutes of wall time at two runs at a time). They simulate the schematics, the core
 included.
 
 | Crossing | MOS | Passives | Temperature | vdda | vddd |
@@ -33,14 +33,14 @@ headroom rows), and the device rating of the whole bench at ss, -40 C, 3.6 V.
 
 | Bench | Criterion | Crossing | Figures | Result |
 |---|---|---|---|---|
-| bias | starts in all four start-up cases, bias_ok asserted while running and released when off, detector trips between 50 and 90 % of the running current; its currents are judged in the benches that take them | ss_m40_3v0 | started 1; iok running 3 V; iok off 5.638e-15 V; trip 0.65; ib_ptat 3.462 uA; ib_ota 6.902 uA | pass |
+| bias | starts in all four start-up cases, bias_ok asserted while running and released when off, detector trips between 50 and 90 % of the running current; its currents are judged in the benches that take them | ss_m40_3v0 | started 1; iok running 3 V; iok off 5.637e-15 V; trip 0.65; ib_ptat 3.462 uA; ib_ota 6.902 uA | pass |
 | | | ss_85_3v0 | started 1; iok running 3 V; iok off 4.573e-09 V; trip 0.6; ib_ptat 5.173 uA; ib_ota 10.31 uA | pass |
 | | | ff_85_3v0 | started 1; iok running 3 V; iok off 5.583e-08 V; trip 0.7; ib_ptat 6.578 uA; ib_ota 13.11 uA | pass |
-| | | ss_bcs_m40_3v0 | started 1; iok running 3 V; iok off 5.638e-15 V; trip 0.9; ib_ptat 4.388 uA; ib_ota 8.746 uA | pass |
-| lsbias | quad_in overdrive 0.40 to 0.50 V, quad_out 0.53 to 0.63 V, x gate at most 2.45 V, z gate at most 2.65 V, top source of z saturated, ok asserted, overshoot on a 10 mV step at most 10 % | ss_m40_3v0 | od in 0.396 V; od out 0.4997 V; x gate 2.187 V; z gate 2.417 V; z top margin 0.4697 V; ok after en 9.699 us; ok with en low 1.089e-13 V; overshoot 0.3075 % | fail (od in, od out) |
-| | | ss_85_3v0 | od in 0.4706 V; od out 0.6103 V; x gate 2.182 V; z gate 2.447 V; z top margin 0.3973 V; ok after en 6.309 us; ok with en low 6.339e-09 V; overshoot 3.626 % | pass |
-| | | ff_85_3v0 | od in 0.4621 V; od out 0.6031 V; x gate 2.07 V; z gate 2.337 V; z top margin 0.5083 V; ok after en 3.755 us; ok with en low 6.77e-08 V; overshoot 8.507 % | pass |
-| | | ss_bcs_m40_3v0 | od in 0.4167 V; od out 0.5302 V; x gate 2.208 V; z gate 2.448 V; z top margin 0.4363 V; ok after en 6.668 us; ok with en low 1.084e-13 V; overshoot 1.635 % | pass |
+| | | ss_bcs_m40_3v0 | started 1; iok running 3 V; iok off 5.639e-15 V; trip 0.9; ib_ptat 4.388 uA; ib_ota 8.746 uA | pass |
+| lsbias | quad_in overdrive 0.40 to 0.50 V, quad_out 0.53 to 0.63 V, x gate at most 2.45 V, z gate at most 2.65 V, top source of z saturated, ok asserted, overshoot on a 10 mV step at most 10 % | ss_m40_3v0 | od in 0.396 V; od out 0.4997 V; x gate 2.187 V; z gate 2.417 V; z top margin 0.4697 V; ok after en 9.89 us; ok with en low 1.211e-14 V; overshoot 0.3075 % | fail (od in, od out) |
+| | | ss_85_3v0 | od in 0.4706 V; od out 0.6103 V; x gate 2.182 V; z gate 2.447 V; z top margin 0.3973 V; ok after en 6.456 us; ok with en low 6.337e-09 V; overshoot 3.633 % | pass |
+| | | ff_85_3v0 | od in 0.4621 V; od out 0.6031 V; x gate 2.07 V; z gate 2.337 V; z top margin 0.5083 V; ok after en 3.839 us; ok with en low 6.756e-08 V; overshoot 8.507 % | pass |
+| | | ss_bcs_m40_3v0 | od in 0.4167 V; od out 0.5302 V; x gate 2.208 V; z gate 2.448 V; z top margin 0.4363 V; ok after en 6.79 us; ok with en low 7.216e-15 V; overshoot 1.635 % | pass |
 | ls | overshoot at most 10 % on 10 mV steps up and down, x and z | ss_m40_3v0 | overshoot 0 %; rise 163.1 to 169.7 ns | pass |
 | | | ss_85_3v0 | overshoot 0 %; rise 207.6 to 217.2 ns | pass |
 | | | ff_85_3v0 | overshoot 0 %; rise 159 to 160.2 ns | pass |
@@ -69,27 +69,27 @@ headroom rows), and the device rating of the whole bench at ss, -40 C, 3.6 V.
 | | | ss_85_3v0 | PM dm 88.62 deg; PM cm 78.7 deg; fc cm / fc dm 0.3697; T0 4.991; bw_x 3.67 MHz; out cm 0.7983 V; gain 2.078 | pass |
 | | | ff_85_3v0 | PM dm 80.71 deg; PM cm 77.95 deg; fc cm / fc dm 0.3369; T0 5.881; bw_x 6.067 MHz; out cm 0.7978 to 0.7979 V; gain 2.112 | pass |
 | | | ss_bcs_m40_3v0 | PM dm 79.59 deg; PM cm 78.08 deg; fc cm / fc dm 0.2699; T0 6.308; bw_x 7.457 MHz; out cm 0.799 V; gain 2.024 | pass |
-| dac_enable | differential current at code 63 within half an LSB within the 20 wake cycles (2 us) after en, with the bias generator's DAC current | ss_m40_3v0 | settling 1123 ns | pass |
-| | | ss_85_3v0 | settling 1308 ns | pass |
-| | | ff_85_3v0 | settling 1249 ns | pass |
-| | | ss_bcs_m40_3v0 | settling 1001 ns | pass |
-| trim_step_tt | trim range beyond -27 and +27 mV at codes 0 and 63, step at most 2.0 mV | ss_m40_3v0 | code 0 -43.26 mV; code 63 43.26 mV; step 1.373 mV | pass |
-| | | ss_85_3v0 | code 0 -60.33 mV; code 63 60.33 mV; step 1.915 mV | pass |
-| | | ff_85_3v0 | code 0 -49.78 mV; code 63 49.78 mV; step 1.58 mV | pass |
-| | | ss_bcs_m40_3v0 | code 0 -45.99 mV; code 63 45.99 mV; step 1.46 mV | pass |
-| cmp | every decision right (four at 1 mV in both orientations, four at 30 mV), decision at most 20 ns after the strobe, no device above 3.63 V | ss_m40_3v0 | low decisions 0; high decisions 1; delay 12.8 to 16.22 ns; stress 3.02 V | pass |
-| | | ss_85_3v0 | low decisions 0; high decisions 1; delay 19.07 to 24.3 ns; stress 3.02 V | fail (delay) |
-| | | ff_85_3v0 | low decisions 0; high decisions 1; delay 15.52 to 19.01 ns; stress 3.022 V | pass |
-| | | ss_bcs_m40_3v0 | low decisions 0; high decisions 1; delay 11.26 to 14.15 ns; stress 3.023 V | pass |
+| dac_enable | differential current at code 63 within half an LSB within the 20 wake cycles (2 us) after en, with the bias generator's DAC current | ss_m40_3v0 | settling 1131 ns | pass |
+| | | ss_85_3v0 | settling 1318 ns | pass |
+| | | ff_85_3v0 | settling 1258 ns | pass |
+| | | ss_bcs_m40_3v0 | settling 1009 ns | pass |
+| trim_step_tt | trim range beyond -27 and +27 mV at codes 0 and 63, step at most 2.0 mV | ss_m40_3v0 | code 0 -43.67 mV; code 63 42.89 mV; step 1.374 mV | pass |
+| | | ss_85_3v0 | code 0 -60.86 mV; code 63 59.84 mV; step 1.916 mV | pass |
+| | | ff_85_3v0 | code 0 -50.22 mV; code 63 49.38 mV; step 1.581 mV | pass |
+| | | ss_bcs_m40_3v0 | code 0 -46.42 mV; code 63 45.59 mV; step 1.461 mV | pass |
+| cmp | every decision right (four at 1 mV in both orientations, four at 30 mV), decision at most 20 ns after the strobe, no device above 3.63 V | ss_m40_3v0 | low decisions 0; high decisions 1; delay 10.94 to 14.36 ns; stress 3.02 V | pass |
+| | | ss_85_3v0 | low decisions 0; high decisions 1; delay 17.16 to 22.39 ns; stress 3.02 V | fail (delay) |
+| | | ff_85_3v0 | low decisions 0; high decisions 1; delay 14.19 to 17.67 ns; stress 3.023 V | pass |
+| | | ss_bcs_m40_3v0 | low decisions 0; high decisions 1; delay 10 to 12.9 ns; stress 3.023 V | pass |
 | shifters | both shifters pass both edges within 20 ns to full levels (within 50 mV of the rails), static current at most 0.1 uA on each supply, no device above 3.63 V | ss_m40_3v0 | delay 0.2737 to 16.02 ns; up high 3 V; down high 1.08 V; lows 1.496e-06 V; static 0.004584 uA; stress 2.348 V | pass |
 | | | ss_85_3v0 | delay 0.2598 to 14.6 ns; up high 3 V; down high 1.08 V; lows 3.172e-06 V; static 0.009821 uA; stress 2.411 V | pass |
 | | | ff_85_3v0 | delay 0.09547 to 7.684 ns; up high 3 V; down high 1.32 V; lows 4.551e-06 V; static 0.01187 uA; stress 2.53 V | pass |
 | | | ss_bcs_m40_3v0 | delay 0.2571 to 12.3 ns; up high 3 V; down high 1.08 V; lows 1.401e-06 V; static 0.004647 uA; stress 2.354 V | pass |
 | | | ss_m40_3v6 | delay 0.1759 to 14.31 ns; up high 3.6 V; down high 1.08 V; lows 1.342e-06 V; static 0.003996 uA; stress 2.849 V | pass |
-| xtrim | x trim range beyond 25 mV at both ends and both reference signs (17 mV of x_eq and 7.5 mV of comparator at three sigma), a 16-code step within half a step 300 ns after the code changes (3.1 %) | ss_m40_3v0 | +Yref code 0 54.54 mV; +Yref code 63 -51.43 mV; -Yref code 0 -53.1 mV; -Yref code 63 52.78 mV; settling -0.2325 to 0.09208 %; step 1.681 to 1.682 mV | pass |
-| | | ss_85_3v0 | +Yref code 0 82.8 mV; +Yref code 63 -78.79 mV; -Yref code 0 -80.99 mV; -Yref code 63 80.61 mV; settling -1.968 to -1.852 %; step 2.565 mV | pass |
-| | | ff_85_3v0 | +Yref code 0 73.7 mV; +Yref code 63 -70.16 mV; -Yref code 0 -72.18 mV; -Yref code 63 71.69 mV; settling 2.418 to 2.491 %; step 2.284 mV | pass |
-| | | ss_bcs_m40_3v0 | +Yref code 0 58.01 mV; +Yref code 63 -54.73 mV; -Yref code 0 -56.49 mV; -Yref code 63 56.19 mV; settling 0.122 to 0.1891 %; step 1.789 to 1.79 mV | pass |
+| xtrim | x trim range beyond 25 mV at both ends and both reference signs (17 mV of x_eq and 7.5 mV of comparator at three sigma), a 16-code step within half a step 300 ns after the code changes (3.1 %) | ss_m40_3v0 | +Yref code 0 54.56 mV; +Yref code 63 -51.45 mV; -Yref code 0 -53.91 mV; -Yref code 63 52.03 mV; settling -0.2281 to 0.1016 %; step 1.682 to 1.683 mV | pass |
+| | | ss_85_3v0 | +Yref code 0 82.88 mV; +Yref code 63 -78.66 mV; -Yref code 0 -82.04 mV; -Yref code 63 79.51 mV; settling -1.972 to -1.843 %; step 2.564 mV | pass |
+| | | ff_85_3v0 | +Yref code 0 73.81 mV; +Yref code 63 -70.03 mV; -Yref code 0 -73.1 mV; -Yref code 63 70.74 mV; settling 2.427 to 2.499 %; step 2.283 mV | pass |
+| | | ss_bcs_m40_3v0 | +Yref code 0 58.04 mV; +Yref code 63 -54.74 mV; -Yref code 0 -57.35 mV; -Yref code 63 55.38 mV; settling 0.1197 to 0.1908 %; step 1.789 to 1.79 mV | pass |
 
 57 runs, 4 failing.
 
@@ -100,8 +100,9 @@ headroom rows), and the device rating of the whole bench at ss, -40 C, 3.6 V.
   margin against 0.15 V. The reference's near-threshold replica and its I·R drop both fall at
   slow and cold corners, and the z overdrive spans more than its window over the crossings. Open,
   see the note "Crossing: servo overdrive low at ss, -40 C, 3.0 V".
-- Comparator delay at ss_85_3v0. Decisions that lower q take 24.3 ns and the latch input falls at
-  21.9 ns against 20 ns, while decisions that raise q take 19.1 ns. The cause is the weak tail,
+- Comparator delay at ss_85_3v0. Decisions that lower q take 22.4 ns against 20 ns, while
+  decisions that raise q take 17.2 ns (24.3 and 19.1 ns at commit 449cc90, before the clock
+  filter was halved). The cause is the weak tail,
   which loses current when hot, as the note "cmp: decision delay above 20 ns at ss, 85 C, 3.0 V"
   found with typical passives and vddd 1.2 V (18.1 and 21.0 to 22.9 ns then). Every decision is
   still right and is read 100 ns after the strobe. Open.
