@@ -14,6 +14,7 @@ COMMON = 0.8        # V, signal common mode
 BITS = 6
 Y_SCALE = 1e-3      # S, turns the y pins' voltage residuals into currents
 TOLERANCE = 1e-12   # A, largest residual current of a solution
+SLOPE_LIMIT = 3.0   # 1/V, largest fitted slope of K with gate voltage
 
 
 class ModelError(ValueError):
@@ -27,6 +28,11 @@ class Device:
     k: float        # A/V^2, mu*Cox*W/L
     vt0: float      # V, threshold with the source at the body
     n: float        # 1 + dVt/dVsb, the body factor's slope
+    k_slope: float = 0.0    # 1/V, rise of K with gate voltage, near moderate inversion
+    gate_ref: float = 0.0   # V, gate voltage at which K is k
+
+    def gain(self, gate):
+        return self.k * (1 + self.k_slope * (gate - self.gate_ref))
 
     def channel(self, gate, v):
         """Channel charge integral F(V) from the body; beyond pinch-off it stays at its peak."""
@@ -36,19 +42,21 @@ class Device:
 
     def current(self, gate, drain, source):
         """Current from drain to source, symmetric in the two, square law with body factor."""
-        return self.k * (self.channel(gate, drain) - self.channel(gate, source))
+        return self.gain(gate) * (self.channel(gate, drain) - self.channel(gate, source))
 
     def overdrive(self, gate, source):
         return gate - self.vt0 - self.n * source
 
 
-def fit_device(gate, drain, source, current):
-    """K, vt0 and n of one device from I-V points in triode, by linear least squares.
+def fit_device(gate, drain, source, current, slope=True):
+    """K, vt0, n and K's slope of one device from I-V points in triode.
 
-    I = K*(Vg*(Vd - Vs)) - K*vt0*(Vd - Vs) - K*n*(Vd^2 - Vs^2)/2 is linear in K, K*vt0 and K*n."""
+    Without the slope, I = K*Vg*(Vd - Vs) - K*vt0*(Vd - Vs) - K*n*(Vd^2 - Vs^2)/2 is linear in K,
+    K*vt0 and K*n; that fit starts the full one. A device seen at one gate voltage only is fitted
+    without the slope, which it cannot show."""
     gate, drain, source, current = (np.asarray(values, dtype=float) for values in (gate, drain, source, current))
-    if not (gate.shape == drain.shape == source.shape == current.shape) or gate.size < 3:
-        raise ModelError("a device fit needs equal shapes and three points or more")
+    if not (gate.shape == drain.shape == source.shape == current.shape) or gate.size < 4:
+        raise ModelError("a device fit needs equal shapes and four points or more")
     if not np.all(np.isfinite(current)):
         raise ModelError("a device current is not finite")
     vds = drain - source
@@ -56,7 +64,24 @@ def fit_device(gate, drain, source, current):
     (k, k_vt0, k_n), *_ = np.linalg.lstsq(columns, current, rcond=None)
     if not k > 0:
         raise ModelError(f"fitted K of {k:g} A/V^2 is not positive; is the current's sign swapped?")
-    device = Device(float(k), float(k_vt0 / k), float(k_n / k))
+    scale = np.max(np.abs(current))
+    if not slope:
+        return checked(Device(float(k), float(k_vt0 / k), float(k_n / k)))
+
+    centre = float(np.mean(gate))
+
+    def misfit(values):
+        return (Device(values[0] * k, *values[1:], centre).current(gate, drain, source) - current) / scale
+
+    result = optimize.least_squares(misfit, [1.0, k_vt0 / k, k_n / k, 0.0], method="trf", x_scale=[1, 0.1, 0.1, 0.1],
+                                    bounds=([0.1, 0.0, 1.0, -SLOPE_LIMIT], [10.0, 1.5, 2.0, SLOPE_LIMIT]))
+    device = Device(float(result.x[0] * k), *(float(value) for value in result.x[1:]), centre)
+    if not result.success or not device.k > 0:
+        raise ModelError(f"device fit failed: {result.message}")
+    return checked(device)
+
+
+def checked(device):
     if not 1.0 <= device.n < 2.0:
         raise ModelError(f"fitted body factor slope {device.n:g} is outside 1 to 2")
     return device
@@ -158,7 +183,7 @@ def load(path):
     numbers += [value for quad in quads.values() for name in POSITIONS for value in asdict(getattr(quad, name)).values()]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
         raise ModelError(f"{path}: a parameter is not a finite number")
-    if len(parameters.x_plus) != 3 or len(parameters.x_minus) != 3 or len(parameters.bit_weights) != BITS + 1:
+    if not 2 <= len(parameters.x_plus) == len(parameters.x_minus) <= 5 or len(parameters.bit_weights) != BITS + 1:
         raise ModelError(f"{path}: follower or DAC coefficients of the wrong length")
     return parameters
 
@@ -256,7 +281,14 @@ def residuals(x, y, outs):
 
 
 def agreement(x, y, model_outs, transistor_outs):
-    """Largest pointwise difference of the static error, in %FS, between two grids."""
+    """Largest pointwise difference of the static error, in %FS, between two grids.
+
+    The errors are taken against each grid's own fit, so the gains must first agree within the
+    product's gain tolerance; a model with a swapped sign or a factor of 2 fails here."""
+    model_k = product.best_fit(x, y, model_outs)
+    transistor_k = product.best_fit(x, y, transistor_outs)
+    if not abs(model_k / transistor_k - 1) <= product.GAIN_TOLERANCE:
+        raise ModelError(f"the model's gain {model_k:g} is not the transistors' {transistor_k:g}")
     return float(np.max(np.abs(residuals(x, y, model_outs) - residuals(x, y, transistor_outs))))
 
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMETER_FILE = "model_parameters.json"
 OFFSET_PROBE = 0.04     # V, differential step on fb or on the held outputs
 CODES = (0, 0.5, 1, 2, 4, 8, 16, 32)
+FOLLOWER_DEGREE = 3
 
 SETUP = """.include {header}
 .include {netlist}
@@ -41,6 +42,7 @@ write ypath.raw v(yp_source) v(ym_source) v(yp) v(ym) v(xdut.xblocks.yps) v(xdut
 dc vxd -0.25 0.25 0.0625 vyd -0.25 0.25 0.0625
 write grid.raw v(outp) v(outm) v(xp_source) v(xm_source) v(yp_source) v(ym_source)
 rusage all
+inventory
 .endc
 .end
 """
@@ -56,6 +58,7 @@ voutm outm 0 dc {{v_ocm - vout / 2}}
 .control
 {points}
 rusage all
+inventory
 .endc
 .end
 """
@@ -80,6 +83,7 @@ vs s 0 dc {common}
 .control
 {sweeps}
 rusage all
+inventory
 .endc
 .end
 """
@@ -161,11 +165,13 @@ def printed(log, name):
     return float(match[1])
 
 
-def iterations(log):
-    counts = [int(value) for value in re.findall(r"Total iterations = (\d+)", log)]
-    if not counts:
-        raise BenchError("no iteration count in the log")
-    return counts[-1]
+def evaluations(log):
+    """Newton iterations times MOSFETs of one run."""
+    counts = re.findall(r"Total iterations = (\d+)", log)
+    mosfets = re.findall(r"PSP103VA: (\d+)", log)
+    if not counts or not mosfets:
+        raise BenchError("no iteration count or device inventory in the log")
+    return int(counts[-1]) * int(mosfets[-1])
 
 
 def label(value):
@@ -176,8 +182,8 @@ def label(value):
 
 def follower_fit(traces):
     x = traces["v(xp_source)"] - traces["v(xm_source)"]
-    return (np.polyfit(x, traces["v(xdut.xblocks.xgp)"], 2)[::-1].tolist(),
-            np.polyfit(x, traces["v(xdut.xblocks.xgm)"], 2)[::-1].tolist())
+    return (np.polyfit(x, traces["v(xdut.xblocks.xgp)"], FOLLOWER_DEGREE)[::-1].tolist(),
+            np.polyfit(x, traces["v(xdut.xblocks.xgm)"], FOLLOWER_DEGREE)[::-1].tolist())
 
 
 def y_resistance(traces):
@@ -213,30 +219,30 @@ def ota_fit(log):
     return gm_ota, go_ota, trims[0], weights
 
 
-def device_fit(traces, column, gate_window, drain_window=(0.62, 0.98)):
+def device_fit(traces, column, gate_window, slope, drain_window=(0.62, 0.98)):
     gate, drain = traces["v(g)"], traces["v(d)"]
     inside = (gate >= gate_window[0]) & (gate <= gate_window[1]) & (drain >= drain_window[0]) & (drain <= drain_window[1])
     current = traces[column][inside]
-    return model.fit_device(gate[inside], drain[inside], np.full(inside.sum(), model.COMMON), current)
+    return model.fit_device(gate[inside], drain[inside], np.full(inside.sum(), model.COMMON), current, slope)
 
 
 # BENCH
 
 def simulate(folder, header, netlist):
-    """Run the three decks; returns the ngspice iterations of all of them."""
+    """Run the three decks; returns their device evaluations."""
     setup = SETUP.format(header=header, netlist=netlist, root=ROOT)
     _, node_a, node_b = quad_devices(Path(netlist).read_text())
 
     # Run directly by ngspice, an included control block lost its $& values, so the search is written in.
     search = (ROOT / "benches" / "trim_search.spice").read_text()
-    cost = iterations(run(folder, "loop", LOOP.format(setup=setup, search=search)))
+    cost = evaluations(run(folder, "loop", LOOP.format(setup=setup, search=search)))
 
     v_ocm = printed((folder / "loop.log").read_text(), "out_cm")
     points = [(32, OFFSET_PROBE, 0), (32, -OFFSET_PROBE, 0), (32, 0, OFFSET_PROBE), (32, 0, -OFFSET_PROBE)]
     points += [(code, 0, 0) for code in CODES]
     text = "".join(POINT.format(code=code, vfb=vfb, vout=vout, a=node_a, b=node_b,
                                 label=f"{label(code)}_{label(vfb)}_{label(vout)}") for code, vfb, vout in points)
-    cost += iterations(run(folder, "open", OPEN.format(setup=setup, v_ocm=v_ocm, points=text)))
+    cost += evaluations(run(folder, "open", OPEN.format(setup=setup, v_ocm=v_ocm, points=text)))
 
     instances = []
     for quad, position, values in device_list(netlist):
@@ -244,7 +250,7 @@ def simulate(folder, header, netlist):
         instances.append(f"vsense_{name} d d_{name} 0\nx{name} d_{name} g s 0 sg13_hv_nmos {values}")
     names = " ".join(f"i(vsense_{quad}_{position})" for quad, position, _ in device_list(netlist))
     sweeps = f"dc vd 0.6 1.0 0.02 vg 1.7 2.6 0.02\nwrite devices.raw v(g) v(d) {names}"
-    cost += iterations(run(folder, "devices", DEVICES.format(header=header, common=model.COMMON,
+    cost += evaluations(run(folder, "devices", DEVICES.format(header=header, common=model.COMMON,
                                                              instances="\n".join(instances), sweeps=sweeps)))
     return cost
 
@@ -275,7 +281,7 @@ def fit(folder):
             else:
                 gate = zgp if position in ("a_p", "b_m") else zgm
                 window = (gate - 0.03, gate + 0.03)
-            devices[position] = device_fit(traces, f"i(vsense_{quad}_{position})", window)
+            devices[position] = device_fit(traces, f"i(vsense_{quad}_{position})", window, quad == "quad_in")
         quads[quad] = model.Quad(**devices)
 
     parameters = model.Parameters(quads["quad_in"], quads["quad_out"], gm_ota=gm_ota, go_ota=go_ota, v_ocm=v_ocm,
@@ -324,7 +330,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cost = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     figures = evaluate(folder)
-    figures["iterations"] = cost
+    figures["evaluations_m"] = cost / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
