@@ -4,7 +4,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout extract test signoff plots crossings cal-ends clean
+.PHONY: all netlists rtl layout extract test signoff plots crossings cal-ends draws clean
 
 all: netlists rtl layout extract
 
@@ -63,6 +63,11 @@ crossings: netlists
 # calibration with an offset near each end of the trim range, at ss_cold; results in build/cal_ends/spec
 cal-ends: all
 	signoff sim benches/cal_ends.toml cal_ends_low cal_ends_high --corner ss_cold -j 2 --out $(BUILD)/cal_ends
+
+# 200 mismatch draws of the calibration through the model, fitted by the model bench at tt
+draws: netlists extract
+	signoff sim signoff/kerquad.toml model --corner tt -j 1 --out $(BUILD)/draws
+	$(PYTHON) -m kerquad.draws $(BUILD)/draws/spec/model/tt/model_parameters.json --draws 200 --seed 1
 
 clean:
 	rm -rf $(BUILD)

@@ -130,6 +130,7 @@ class Parameters:
     i_trim0: float              # A, i_outp - i_outm at code 0, OTA offset included
     bit_weights: list           # A, half bit then bits 0 to 5
     common: float = COMMON
+    x_step: float = 0.0         # V of x that one code of the x trim removes, zero at code 32
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -178,7 +179,7 @@ def load(path):
     except (OSError, ValueError, TypeError, KeyError, AttributeError) as error:
         raise ModelError(f"{path}: not a parameter file ({error})") from error
     numbers = [parameters.gm_ota, parameters.go_ota, parameters.v_ocm, parameters.r_y, parameters.zgp,
-               parameters.zgm, parameters.i_trim0, parameters.common, *parameters.x_plus,
+               parameters.zgm, parameters.i_trim0, parameters.common, parameters.x_step, *parameters.x_plus,
                *parameters.x_minus, *parameters.bit_weights]
     numbers += [value for quad in quads.values() for name in POSITIONS for value in asdict(getattr(quad, name)).values()]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
@@ -190,12 +191,13 @@ def load(path):
 
 # NODE EQUATIONS
 
-def equations(unknowns, parameters, x, y, code):
+def equations(unknowns, parameters, x, y, code, x_code=32):
     """Residual currents at A, B, the differential output and the two y pins."""
     va, vb, vo, yps, yms = unknowns
     p = parameters
-    xgp = np.polyval(p.x_plus[::-1], x)
-    xgm = np.polyval(p.x_minus[::-1], x)
+    x_trim = -p.x_step * (x_code - 32)
+    xgp = np.polyval(p.x_plus[::-1], x) + x_trim / 2
+    xgm = np.polyval(p.x_minus[::-1], x) - x_trim / 2
     fbp = p.v_ocm + vo / 2
     fbm = p.v_ocm - vo / 2
     in_a, in_b, from_yp, from_ym = p.quad_in.currents(xgp, xgm, yps, yms, va, vb)
@@ -211,20 +213,20 @@ def equations(unknowns, parameters, x, y, code):
     ]
 
 
-def solve(parameters, x, y, code, guess=None):
-    """(va, vb, vo, yps, yms) at one input point and trim code."""
+def solve(parameters, x, y, code, x_code=32, guess=None):
+    """(va, vb, vo, yps, yms) at one input point and trim codes."""
     p = parameters
     if guess is None:
         gain = p.k_in / (p.k_out * (p.zgp - p.zgm))
         guess = [p.common, p.common, gain * x * y, p.common + y / 2, p.common - y / 2]
-    result = optimize.root(equations, guess, args=(parameters, x, y, code), method="hybr")
-    if np.max(np.abs(equations(result.x, parameters, x, y, code))) > TOLERANCE:
+    result = optimize.root(equations, guess, args=(parameters, x, y, code, x_code), method="hybr")
+    if np.max(np.abs(equations(result.x, parameters, x, y, code, x_code))) > TOLERANCE:
         raise ModelError(f"no operating point at x = {x:g}, y = {y:g}, code {code}: {result.message}")
     return result.x
 
 
-def output(parameters, x, y, code):
-    return float(solve(parameters, x, y, code)[2])
+def output(parameters, x, y, code, x_code=32):
+    return float(solve(parameters, x, y, code, x_code)[2])
 
 
 def loop_gain(parameters):
@@ -260,9 +262,19 @@ def calibrate(parameters, comparator_offset=0.0):
     return applied(first, second), first, second
 
 
-def static_grid(parameters, code, points=9):
+def calibrate_x(parameters, code, reference, comparator_offset=0.0):
+    """(applied x code, search at +reference, search at -reference), the offset trim at code.
+
+    The x trim lowers the output as its code rises at +reference and raises it at -reference,
+    and each search keeps a bit while the output has not crossed the threshold."""
+    first = search(lambda x_code: output(parameters, 0.0, reference, code, x_code) + comparator_offset > 0)
+    second = search(lambda x_code: output(parameters, 0.0, -reference, code, x_code) + comparator_offset < 0)
+    return applied(first, second), first, second
+
+
+def static_grid(parameters, code, points=9, x_code=32):
     x, y = product.grid(points)
-    outs = np.array([output(parameters, xi, yi, code) for xi, yi in zip(x, y)])
+    outs = np.array([output(parameters, xi, yi, code, x_code) for xi, yi in zip(x, y)])
     return x, y, outs
 
 
@@ -296,10 +308,16 @@ def agreement(x, y, model_outs, transistor_outs):
 
 @dataclass
 class Sigmas:
-    ota_offset: float           # V at the OTA input
+    ota_offset: float           # V at the output, with the trim at zero
     comparator_offset: float    # V
     follower_offset: float      # V, each x follower
     bit_relative: list = field(default_factory=lambda: [0.0] * (BITS + 1))   # of each bit's weight
+
+
+def output_per_ampere(parameters, current=1e-7):
+    """Change of the output offset with the current at the folding nodes, V/A."""
+    shifted = replace(parameters, i_trim0=parameters.i_trim0 + current)
+    return (output(shifted, 0.0, 0.0, 31.5) - output(parameters, 0.0, 0.0, 31.5)) / current
 
 
 def draw(parameters, sigmas, rng):
@@ -308,7 +326,7 @@ def draw(parameters, sigmas, rng):
     bits = [w * (1 + s * rng.standard_normal()) for w, s in zip(p.bit_weights, sigmas.bit_relative)]
     x_plus = [p.x_plus[0] + sigmas.follower_offset * rng.standard_normal(), *p.x_plus[1:]]
     x_minus = [p.x_minus[0] + sigmas.follower_offset * rng.standard_normal(), *p.x_minus[1:]]
-    i_trim0 = p.i_trim0 + p.gm_ota * sigmas.ota_offset * rng.standard_normal()
+    i_trim0 = p.i_trim0 + sigmas.ota_offset / output_per_ampere(p) * rng.standard_normal()
     drawn = replace(p, bit_weights=bits, x_plus=x_plus, x_minus=x_minus, i_trim0=i_trim0)
     return drawn, sigmas.comparator_offset * rng.standard_normal()
 
