@@ -96,9 +96,11 @@ drawn from the current GDS by `scripts/layout_png.py`.
 
 What is not built yet or not met is listed in `signoff/pending`:
 
-- the Python error and noise model, its model bench and its 200 mismatch draws
-- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the two
-  planted faults that go with the model and the logic
+- the noise part of the error model, which no block .noise run feeds yet (`doc/model.md`)
+- the planted quad_in fault at half width, which signoff cannot measure through the extracted core
+  (note on the half-width quad_in fault)
+- the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the
+  planted fault that goes with the logic
 - two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at
   ss, -40 C, 3.0 V, which leaves the quads 2 and 22 mV short of their 0.15 V triode margin, and
   the comparator's decision delay at ss, 85 C, 3.0 V (24.3 ns against 20 ns, every decision
@@ -112,7 +114,8 @@ What is not built yet or not met is listed in `signoff/pending`:
 
 The calibration with an offset placed near each end of the trim range is a longer sweep outside
 CI, `make cal-ends` (`benches/cal_ends.toml`), and its results are in the note on the offset near
-the ends of the trim range.
+the ends of the trim range. `make draws` runs 200 mismatch draws of the calibration through the
+error model, and `doc/model.md` gives the model, its bench and the draws' results.
 
 ## Sign-off
 
