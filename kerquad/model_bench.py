@@ -231,7 +231,7 @@ def device_fit(traces, column, gate_window, slope, drain_window=(0.62, 0.98)):
 def simulate(folder, header, netlist):
     """Run the three decks; returns their device evaluations."""
     setup = SETUP.format(header=header, netlist=netlist, root=ROOT)
-    _, node_a, node_b = quad_devices(Path(netlist).read_text())
+    quads, node_a, node_b = quad_devices(Path(netlist).read_text())
 
     # Run directly by ngspice, an included control block lost its $& values, so the search is written in.
     search = (ROOT / "benches" / "trim_search.spice").read_text()
@@ -244,20 +244,17 @@ def simulate(folder, header, netlist):
                                 label=f"{label(code)}_{label(vfb)}_{label(vout)}") for code, vfb, vout in points)
     cost += evaluations(run(folder, "open", OPEN.format(setup=setup, v_ocm=v_ocm, points=text)))
 
-    instances = []
-    for quad, position, values in device_list(netlist):
-        name = f"{quad}_{position}"
-        instances.append(f"vsense_{name} d d_{name} 0\nx{name} d_{name} g s 0 sg13_hv_nmos {values}")
-    names = " ".join(f"i(vsense_{quad}_{position})" for quad, position, _ in device_list(netlist))
+    instances, names = [], []
+    for quad, devices in quads.items():
+        for position, values in devices.items():
+            name = f"{quad}_{position}"
+            instances.append(f"vsense_{name} d d_{name} 0\nx{name} d_{name} g s 0 sg13_hv_nmos {values}")
+            names.append(f"i(vsense_{name})")
+    names = " ".join(names)
     sweeps = f"dc vd 0.6 1.0 0.02 vg 1.7 2.6 0.02\nwrite devices.raw v(g) v(d) {names}"
     cost += evaluations(run(folder, "devices", DEVICES.format(header=header, common=model.COMMON,
                                                              instances="\n".join(instances), sweeps=sweeps)))
     return cost
-
-
-def device_list(netlist):
-    quads, _, _ = quad_devices(Path(netlist).read_text())
-    return [(quad, position, values) for quad, devices in quads.items() for position, values in devices.items()]
 
 
 def fit(folder):

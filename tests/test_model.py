@@ -244,3 +244,31 @@ def test_device_fit_recovers_the_slope_of_k():
     fitted = model.fit_device(gate, drain, source, current)
     assert fitted.gain(2.3) == pytest.approx(device.gain(2.3), rel=1e-4)
     assert fitted.k_slope * (2.3 - fitted.gate_ref) == pytest.approx(0.5 * 0.2, rel=1e-3)
+
+
+def test_bench_without_its_runs_fails(tmp_path):
+    with pytest.raises((OSError, model_bench.BenchError)):
+        model_bench.evaluate(tmp_path)
+
+
+def test_bench_with_a_garbled_grid_fails(tmp_path):
+    (tmp_path / "grid.raw").write_text("Title: garbled\nNo. Variables: 3\n")
+    with pytest.raises(model_bench.raw.RawError):
+        model_bench.raw.read(tmp_path / "grid.raw")
+
+
+# DRAWS
+
+def test_headroom_takes_the_nearer_end_in_either_order():
+    from kerquad import draws
+    assert draws.headroom(5, 60) == 3
+    assert draws.headroom(60, 5) == 3
+    assert draws.headroom(31, 32) == 31
+
+
+def test_bit_sigmas_fall_with_the_bit_weight():
+    from kerquad import draws
+    sigmas = draws.bit_sigmas()
+    assert len(sigmas) == model.BITS + 1
+    assert sigmas[1] == pytest.approx(math.sqrt(5.3e-5))
+    assert sigmas[6] == pytest.approx(sigmas[1] / math.sqrt(32))
