@@ -34,7 +34,9 @@ run that covers it. A run named as still to come has not been made, and its row 
      - serious
      - 0.5 % FS booked in the static budget, OTA gm raised for T near 3, and the model solves the
        node equations.
-     - ``static`` bench (``static_err``). The model and ``model_agreement`` are still to come.
+     - ``static`` bench (``static_err``); ``model`` bench (``model_agreement``, 0.124, 0.154 and
+       0.108 % FS at tt, ss_cold and ff_hot from ``signoff sim`` at commits f2ecd27 and 9e23dcd);
+       model test with the plan's quads (0.426 % FS at T = 2.4, 0.106 % FS at T = 24).
    * - R3
      - Rounding that ignores the side of each search leaves up to 1.45 steps.
      - serious
