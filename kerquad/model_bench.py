@@ -10,12 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, product, raw
+from . import model, noise, product, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETER_FILE = "model_parameters.json"
 OFFSET_PROBE = 0.04     # V, differential step on fb or on the held outputs
 CODES = (0, 0.5, 1, 2, 4, 8, 16, 32)
+NOISE_BLOCKS = {"xlsxp": "x_followers", "xlsxm": "x_followers", "xlszp": "z_followers", "xlszm": "z_followers",
+                "xbias": "bias", "xservo": "bias", "xswx": "switches", "xswy": "switches", "xxcal": "switches",
+                "xdac": "dac", "xxdac": "dac", "xcmp": "cmp"}
 FOLLOWER_DEGREE = 3
 
 SETUP = """.include {header}
@@ -41,6 +44,12 @@ dc vyd -0.25 0.25 0.0625
 write ypath.raw v(yp_source) v(ym_source) v(yp) v(ym) v(xdut.xblocks.yps) v(xdut.xblocks.yms)
 dc vxd -0.25 0.25 0.0625 vyd -0.25 0.25 0.0625
 write grid.raw v(outp) v(outm) v(xp_source) v(xm_source) v(yp_source) v(ym_source)
+alter vyd dc = 0.25
+noise v(outp,outm) vxd dec 10 1k 1meg 1
+setplot previous
+* the device contributions repeat some names, which the binary reader refuses
+set filetype=ascii
+write noise.raw all
 rusage all
 inventory
 .endc
@@ -111,7 +120,8 @@ def core_devices(text):
         if tokens[0].lower().startswith("x") and tokens[-1].lower() in ("quad_in", "quad_out"):
             ports, inner = subckt(text, tokens[-1])
             nets = dict(zip(ports, tokens[1:-1]))
-            devices += [[device[0], *(nets.get(net, net) for net in device[1:5]), *device[5:]] for device in inner]
+            devices += [[f"{tokens[0]}.{device[0]}", *(nets.get(net, net) for net in device[1:5]), *device[5:]]
+                        for device in inner]
         else:
             devices.append(tokens)
     return devices
@@ -176,6 +186,61 @@ def evaluations(log):
 
 def label(value):
     return f"{value:g}".replace("-", "m").replace(".", "p")
+
+
+# NOISE
+
+def noise_columns(path):
+    """{vector name: [arrays]} of an ascii raw file, keeping names that repeat."""
+    text = Path(path).read_text()
+    head, _, values = text.partition("Values:\n")
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line and not line.startswith("\t"))
+    try:
+        points = int(fields["No. Points"])
+        names = [line.split()[1] for line in head.split("Variables:\n")[1].strip().splitlines()]
+        numbers = np.array([float(token.split(",")[0]) for token in values.split()])
+        data = numbers.reshape(points, len(names) + 1)[:, 1:]
+    except (KeyError, IndexError, ValueError) as error:
+        raise BenchError(f"{path}: not a noise raw file ({error})") from error
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name.lower(), []).append(data[:, index])
+    return columns
+
+
+def quad_paths(text):
+    """Instance paths, inside the core, of the devices with a quad's gate."""
+    gates = {"xgp", "xgm", "zgp", "zgm"}
+    return {tokens[0].lower() for tokens in core_devices(text) if len(tokens) > 5 and tokens[2].lower() in gates}
+
+
+def block_of(device, quads):
+    """Block that a device's noise is booked to, from its instance path."""
+    parts = device.split(".")
+    if len(parts) < 4 or parts[1:3] != ["xdut", "xblocks"]:
+        return "sources"
+    if parts[3] == "xcore":
+        return "quads" if ".".join(parts[4:-1]) in quads else "ota"
+    return NOISE_BLOCKS.get(parts[3], "other")
+
+
+def noise_spectra(columns, quads):
+    """{block: (frequency, density)}; the blocks must add up to the total output noise."""
+    names = [name for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # a device's own total is the name that no other name extends
+    totals = [name for name in names if len(columns[name]) == 1 and not any(
+        other != name and name.startswith(other + "_") for other in names)]
+    if "frequency" not in columns or "onoise_spectrum" not in columns or not totals:
+        raise BenchError("no output noise in the noise raw file")
+    frequency = columns["frequency"][0]
+    power = {}
+    for name in totals:
+        block = block_of(name[len("onoise_"):], quads)
+        power[block] = power.get(block, 0) + columns[name][0] ** 2
+    total = columns["onoise_spectrum"][0] ** 2
+    if not np.allclose(sum(power.values()), total, rtol=1e-6, atol=0):
+        raise BenchError("the devices' noise does not add up to the total output noise")
+    return {block: (frequency, np.sqrt(value)) for block, value in power.items()}
 
 
 # FITS
@@ -287,8 +352,8 @@ def fit(folder):
     return parameters, trim_code
 
 
-def evaluate(folder):
-    """Figures of the model against the transistor grid."""
+def evaluate(folder, netlist):
+    """Figures of the model against the transistor grid, and the output noise by block."""
     parameters, trim_code = fit(folder)
     parameters.save(folder / PARAMETER_FILE)
     parameters = model.load(folder / PARAMETER_FILE)
@@ -302,6 +367,10 @@ def evaluate(folder):
     if xs.shape != x_model.shape or not (np.allclose(xs, x_model, atol=1e-9) and np.allclose(ys, y_model, atol=1e-9)):
         raise BenchError("the transistor grid is not the model's 9 by 9 grid")
     transistor_err, transistor_k, _ = product.error(xs, ys, measured)
+
+    blocks, total = model.output_noise(noise_spectra(noise_columns(folder / "noise.raw"),
+                                                             quad_paths(Path(netlist).read_text())))
+    figures = {f"noise_{block}_uv": rms * 1e6 for block, rms in sorted(blocks.items())}
 
     return {
         "agreement_pct": model.agreement(xs, ys, outs, measured),
@@ -320,13 +389,16 @@ def evaluate(folder):
         "loop_gain": model.loop_gain(parameters),
         "r_y_ohm": parameters.r_y,
         "dac_step_ua": parameters.step() * 1e6,
+        **figures,
+        "noise_uv": total * 1e6,
+        "dr_db": noise.dynamic_range(total),
     }
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cost = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    figures = evaluate(folder)
+    figures = evaluate(folder, os.environ["SIGNOFF_NETLIST"])
     figures["evaluations_m"] = cost / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -248,7 +248,7 @@ def test_device_fit_recovers_the_slope_of_k():
 
 def test_bench_without_its_runs_fails(tmp_path):
     with pytest.raises((OSError, model_bench.BenchError)):
-        model_bench.evaluate(tmp_path)
+        model_bench.evaluate(tmp_path, CASES / "model_core_extracted.spice")
 
 
 def test_bench_with_a_garbled_grid_fails(tmp_path):
@@ -272,3 +272,48 @@ def test_bit_sigmas_fall_with_the_bit_weight():
     assert len(sigmas) == model.BITS + 1
     assert sigmas[1] == pytest.approx(math.sqrt(5.3e-5))
     assert sigmas[6] == pytest.approx(sigmas[1] / math.sqrt(32))
+
+
+# NOISE BY BLOCK
+
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xblocks.xcore.x41.nsg13_hv_nmos",
+               "onoise_n.xdut.xblocks.xcore.x41.nsg13_hv_nmos_flicker",
+               "onoise_n.xdut.xblocks.xcore.x41.nsg13_hv_nmos_flicker",
+               "onoise_n.xdut.xblocks.xcore.x2.nsg13_hv_pmos", "onoise_rxp", "onoise_spectrum"]
+
+
+def noise_raw(path, densities):
+    """An ascii raw file as ngspice writes a noise spectrum, with a repeated component name."""
+    frequencies = [1e3, 1e4, 1e5, 1e6]
+    lines = ["Title: noise case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(NOISE_NAMES)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(NOISE_NAMES)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:.6e}")
+        lines += [f"\t{value:.6e}" for value in densities]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_by_block_known_answer(tmp_path):
+    noise_raw(tmp_path / "noise.raw", [1e-9, 3e-8, 1e-9, 1e-9, 2e-8, 4e-8, math.sqrt(29e-16)])
+    spectra = model_bench.noise_spectra(model_bench.noise_columns(tmp_path / "noise.raw"), {"x41"})
+    assert spectra["quads"][1] == pytest.approx([3e-8] * 4)
+    assert spectra["ota"][1] == pytest.approx([2e-8] * 4)
+    assert spectra["sources"][1] == pytest.approx([4e-8] * 4)
+    _, total = model.output_noise(spectra)
+    assert total == pytest.approx(math.sqrt(29e-16 * (1e6 - 1e3)), rel=1e-6)
+
+
+def test_noise_that_does_not_add_up_fails(tmp_path):
+    noise_raw(tmp_path / "noise.raw", [1e-9, 3e-8, 1e-9, 1e-9, 2e-8, 4e-8, 5e-8])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_spectra(model_bench.noise_columns(tmp_path / "noise.raw"), {"x41"})
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    noise_raw(tmp_path / "noise.raw", [1e-9, 3e-8, 1e-9, 1e-9, 2e-8, 4e-8, math.sqrt(29e-16)])
+    text = (tmp_path / "noise.raw").read_text()
+    (tmp_path / "noise.raw").write_text(text[: len(text) - 40])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_columns(tmp_path / "noise.raw")

@@ -96,7 +96,7 @@ drawn from the current GDS by `scripts/layout_png.py`.
 
 What is not built yet or not met is listed in `signoff/pending`:
 
-- the noise part of the error model, which no block .noise run feeds yet (`doc/model.md`)
+- the OTA's offset sigma in the model's mismatch draws, which is the plan's bound (`doc/model.md`)
 - the planted quad_in fault at half width, which signoff cannot measure through the extracted core
   (note on the half-width quad_in fault)
 - the self-checking SAR bench, the Icarus reset test and the SAR's OpenROAD flow, with the

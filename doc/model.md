@@ -124,5 +124,25 @@ the draws do not stand in for static_mismatch.
 ## Noise
 
 `output_noise` integrates each block's output noise density over 1 kHz to 1 MHz and adds the
-blocks in power. The densities can come from .noise runs of the blocks. The model bench does not
-run them yet, so the model's noise figures are not compared with the noise bench.
+blocks in power. The loop deck runs .noise on the differential output with x = 0 and y at full
+scale, where the x followers' noise reaches the output, and the bench books every device's
+contribution to its block by its instance path. The blocks must add up to ngspice's total output
+density, or the bench fails. ngspice's devices are silent in transient, so this is an estimate
+from .noise, as the noise bench's is.
+
+| Block | tt, 27 C | Budget |
+|---|---|---|
+| x followers | 97.4 µV | 50 µV |
+| both quads | 70.1 µV | 80 µV |
+| OTA and CMFB | 35.1 µV | 50 µV |
+| switches and x trim | 23.8 µV | 30 µV with the rest |
+| trim DACs | 6.8 µV | |
+| bench source resistors | 5.8 µV | |
+| bias and servo | 0.4 µV | |
+| total | 127.6 µV, 62.83 dB of dynamic range | 112 µV |
+
+These are from `signoff sim signoff/kerquad.toml model --corner tt -j 1` with the change that
+adds the noise part (extracted core, 5.54 million device evaluations, 28.9 s of analysis). The
+noise bench at the same point (`signoff sim signoff/kerquad.toml noise --corner tt --at temp=27
+-j 1`) gave 127.5 µV and 62.84 dB for x = 0, y at full scale. The x followers take twice their
+budget, and the total stays inside the 177 µV that the dr row allows.
