@@ -26,7 +26,7 @@ class ModelError(ValueError):
 @dataclass(frozen=True)
 class Device:
     k: float        # A/V^2, mu*Cox*W/L
-    vt0: float      # V, threshold with the source at the body
+    vt0: float      # V, threshold extrapolated to the source at the body
     n: float        # 1 + dVt/dVsb, the body factor's slope
     k_slope: float = 0.0    # 1/V, rise of K with gate voltage, near moderate inversion
     gate_ref: float = 0.0   # V, gate voltage at which K is k
@@ -123,7 +123,7 @@ class Parameters:
     go_ota: float               # S, d(i_outp - i_outm)/d(vop - vom) with the sign of a load
     v_ocm: float                # V, output common mode held by the CMFB
     r_y: float                  # Ohm, y source and switch
-    x_plus: list                # xgp = c0 + c1*x + c2*x^2, x differential
+    x_plus: list                # xgp as a polynomial in the differential x, lowest order first
     x_minus: list
     zgp: float                  # V, z gates at vz
     zgm: float

@@ -68,23 +68,26 @@ the error against each grid's own best-fit k·x·y. The two gains must agree wit
 model with a swapped sign or a factor of 2 fails rather than agreeing on its residuals.
 
 vt0 and n are an effective pair. With the source held at 0.8 V they fit the threshold at the
-operating point and the curvature in Vds, and neither is a physical zero-bias value.
+operating point and the curvature in Vds, and neither is a physical zero-bias value. The printed
+vov_in and vov_out are the model's own, a device's conductance at zero Vds over its K.
 
 ## Results
 
-`signoff sim signoff/kerquad.toml model --corner CORNER -j 1`, extracted core, at commit f2ecd27
-for tt and 9e23dcd for ss_cold and ff_hot (the model and bench code are the same in both):
+`signoff sim signoff/kerquad.toml model --corner CORNER -j 1`, extracted core, at commit 2ee771d
+(f2ecd27 and 9e23dcd gave the same static figures):
 
 | Corner | agreement_pct | Model err_pct | Model gain_k | Transistor err_pct | Transistor gain_k | T | Evaluations |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1237 | 0.868 | 4.082 | 0.974 | 4.090 | 4.42 | 4.58 M |
-| ss_cold | 0.1541 | 0.989 | 3.986 | 1.114 | 4.011 | 4.91 | 4.52 M |
-| ff_hot | 0.1082 | 0.779 | 4.235 | 0.880 | 4.239 | 5.12 | 3.94 M |
+| tt | 0.1237 | 0.868 | 4.082 | 0.974 | 4.090 | 4.42 | 5.54 M |
+| ss_cold | 0.1541 | 0.989 | 3.986 | 1.114 | 4.011 | 4.91 | 5.41 M |
+| ff_hot | 0.1082 | 0.779 | 4.235 | 0.880 | 4.239 | 5.12 | 4.74 M |
 
 The transistor grid is the static bench's at the corner's own temperature, and its err_pct
-equals static.err_pct there. The loop deck holds about 85 % of the evaluations, mostly in the trim search, whose
-operating points each start again from gmin stepping. ngspice's analysis time was 20.4, 28.5 and
-24.7 s, and the whole `signoff sim` call took 91 s of CPU at tt. At ss_cold the largest
+equals static.err_pct there. The loop deck holds about 87 % of the evaluations (11,013 Newton
+iterations of 436 MOSFETs at tt), mostly in the trim search and the operating point before
+.noise, which each start again from gmin stepping. ngspice's analysis time was 28.9, 24.6 and
+21.2 s, and each `signoff sim` call took 117, 107 and 94 s of CPU, with other runs sharing the
+machine. At ss_cold the largest
 differences sit at the corners of the grid, where x and y are both at full scale.
 
 With the plan's quads (K_o = 74 µA/V², K_i = 2.7·K_o, n = 1.275, 0.45 and 0.58 V of overdrive,
@@ -141,8 +144,10 @@ from .noise, as the noise bench's is.
 | bias and servo | 0.4 µV | |
 | total | 127.6 µV, 62.83 dB of dynamic range | 112 µV |
 
-These are from `signoff sim signoff/kerquad.toml model --corner tt -j 1` with the change that
-adds the noise part (extracted core, 5.54 million device evaluations, 28.9 s of analysis). The
+The same bench gave 101.1 µV (64.86 dB) at ss_cold and 155.1 µV (61.14 dB) at ff_hot.
+
+These are from `signoff sim signoff/kerquad.toml model --corner tt -j 1` at commit 2ee771d
+(extracted core, 5.54 million device evaluations, 28.9 s of analysis). The
 noise bench at the same point (`signoff sim signoff/kerquad.toml noise --corner tt --at temp=27
 -j 1`) gave 127.5 µV and 62.84 dB for x = 0, y at full scale. The x followers take twice their
 budget, and the total stays inside the 177 µV that the dr row allows.
