@@ -84,11 +84,9 @@ vov_in and vov_out are the model's own, a device's conductance at zero Vds over 
 
 The transistor grid is the static bench's at the corner's own temperature, and its err_pct
 equals static.err_pct there. The loop deck holds about 87 % of the evaluations (11,013 Newton
-iterations of 436 MOSFETs at tt), mostly in the trim search and the operating point before
-.noise, which each start again from gmin stepping. ngspice's analysis time was 28.9, 24.6 and
+iterations of 436 MOSFETs at tt). ngspice's analysis time was 28.9, 24.6 and
 21.2 s, and each `signoff sim` call took 117, 107 and 94 s of CPU, with other runs sharing the
-machine. At ss_cold the largest
-differences sit at the corners of the grid, where x and y are both at full scale.
+machine. At ss_cold the largest differences sit at the corners of the grid, where x and y are both at full scale.
 
 With the plan's quads (K_o = 74 µA/V², K_i = 2.7·K_o, n = 1.275, 0.45 and 0.58 V of overdrive,
 no follower or switch error) the equations leave 0.426 %FS at T = 2.4 and 0.106 %FS at T = 24
