@@ -56,7 +56,7 @@ for is given, and the project's own rows follow the locked ones.
 | dr | ≥ 60 dB | 60.83 dB | ss_cold temp=85 | met |
 | ls_stability | ≤ 10 % | 6.707 % | ff_hot temp=85 | met |
 | bias_startup | ≥ 1 | 1 | tt | met |
-| model_agreement | ≤ 0.3 %FS | none |  | open, not built |
+| model_agreement | ≤ 0.3 %FS | none |  | built after that run; 0.154 %FS at ss_cold from `signoff sim` at commit 2ee771d (`doc/model.md`) |
 | logic_bench | ≤ 0 | none |  | open, not built |
 | logic_reset | ≤ 0 | none |  | open, not built |
 | flow_setup_slow | ≥ 0 ns | none |  | open, not built |
