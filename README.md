@@ -56,7 +56,7 @@ for is given, and the project's own rows follow the locked ones.
 | dr | ≥ 60 dB | 60.83 dB | ss_cold temp=85 | met |
 | ls_stability | ≤ 10 % | 6.707 % | ff_hot temp=85 | met |
 | bias_startup | ≥ 1 | 1 | tt | met |
-| model_agreement | ≤ 0.3 %FS | none |  | open, not built |
+| model_agreement | ≤ 0.3 %FS | none |  | built after that run; 0.154 %FS at ss_cold from `signoff sim` at commit 2ee771d (`doc/model.md`) |
 | logic_bench | ≤ 0 | none |  | open, not built |
 | logic_reset | ≤ 0 | none |  | open, not built |
 | flow_setup_slow | ≥ 0 ns | none |  | open, not built |
@@ -119,11 +119,12 @@ drawn from the current GDS by `scripts/layout_png.py`.
 
 What is not built yet or not met is listed in `signoff/pending`:
 
-- the Python error and noise model, its model bench and its 200 mismatch draws
-- the planted fault that goes with the model
+- the OTA's offset sigma in the model's mismatch draws, which is the plan's bound (`doc/model.md`)
+- the planted quad_in fault at half width, which signoff cannot measure through the extracted core
+  (note on the half-width quad_in fault)
 - two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at
   ss, -40 C, 3.0 V, which leaves the quads 2 and 22 mV short of their 0.15 V triode margin, and
-  the comparator's decision delay at ss, 85 C, 3.0 V (24.3 ns against 20 ns, every decision
+  the comparator's decision delay at ss, 85 C, 3.0 V (22.4 ns against 20 ns, every decision
   right)
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
@@ -134,7 +135,8 @@ What is not built yet or not met is listed in `signoff/pending`:
 
 The calibration with an offset placed near each end of the trim range is a longer sweep outside
 CI, `make cal-ends` (`benches/cal_ends.toml`), and its results are in the note on the offset near
-the ends of the trim range.
+the ends of the trim range. `make draws` runs 200 mismatch draws of the calibration through the
+error model, and `doc/model.md` gives the model, its bench and the draws' results.
 
 ## Sign-off
 
