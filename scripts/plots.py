@@ -60,6 +60,16 @@ def calibration(folder, out):
     figure.savefig(out / "calibration_tt.png", dpi=80)
 
 
+def finish_frequency_plot(figure, axis, ylabel, title, path):
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def x_path(folder, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for temperature in (-40, 27, 85):
@@ -69,13 +79,8 @@ def x_path(folder, out):
         axis.semilogx(frequency, 20 * np.log10(gain / gain[0]), label=f"{temperature} C")
     axis.set_ylim(-20, 6)
     axis.axhline(-3, color="grey", linewidth=0.5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("x to output, relative to 10 kHz (dB)")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.suptitle("x-path response, y at full scale, tt, bw bench, extracted core")
-    figure.tight_layout()
-    figure.savefig(out / "x_path_tt.png", dpi=80)
+    finish_frequency_plot(figure, axis, "x to output, relative to 10 kHz (dB)",
+                          "x-path response, y at full scale, tt, bw bench, extracted core", out / "x_path_tt.png")
 
 
 def output_noise(folder, out):
@@ -84,13 +89,8 @@ def output_noise(folder, out):
     for state, label in labels.items():
         traces = raw.read(folder / "noise" / "tt_temp_27" / f"noise_{state}.raw")
         axis.loglog(traces["frequency"].real, np.abs(traces["onoise_spectrum"]) * 1e9, label=label)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/√Hz)")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.suptitle("Differential output noise, tt, 27 C, noise bench (.noise), extracted core")
-    figure.tight_layout()
-    figure.savefig(out / "noise_tt.png", dpi=80)
+    finish_frequency_plot(figure, axis, "output noise (nV/√Hz)",
+                          "Differential output noise, tt, 27 C, noise bench (.noise), extracted core", out / "noise_tt.png")
 
 
 def main():
