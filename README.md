@@ -190,6 +190,9 @@ load. The budgets are the plan's. The note on bench cost has the full profile be
 | noise | dr | 18 s | 3.0 M | 10 s |
 | static | static_err and its crossing rows | 7 s for the grid | 1.2 M | 20 s |
 | bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s |
+| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | |
+| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | |
+| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | |
 
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
@@ -197,7 +200,10 @@ whole of CI took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 
 the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec group) at commit
 8b76fc8, and 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit
 dccd0cb with an empty HOME, on an otherwise idle 8-core machine. The circuit and the benches'
-decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for all three.
+decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for all three. The model, logic and flow rows were measured apart: the model bench
+with `signoff sim signoff/kerquad.toml model --corner tt -j 1` (`doc/model.md`), and the logic and
+flow benches with `signoff sim` at commit 0eb9f32 under `/usr/bin/time`. The flow bench times what
+`make flow` built, and `make flow` itself took 120 s of wall time on two cores before it.
 
 CI runs `make flow` once before the sign-off, which adds the flow's 122 s of wall time on two
 cores (149 CPU-s for the flow and the bench together, commit abed2f7), and the flow bench then
