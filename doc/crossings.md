@@ -134,7 +134,8 @@ the note "cmp: device voltages above 3.63 V at 3.6 V" (3.625 V and 3.627 V, XMQ3
 ## Not run
 
 - The whole and cal benches, at any crossing.
-- The longer block benches of blocks that have a shorter one (dac, the mismatch benches cmp_mc
-  and dac_mc, xeq_share), and the corner copies of the shifter, trim step and DAC enable benches.
+- The longer block benches of blocks that have a shorter one (dac, the mismatch benches cmp_mc,
+  dac_mc and ota_mc, xeq_share), and the corner copies of the shifter, trim step, DAC enable and
+  mismatch benches.
 - The ls bench runs its followers at the fixture's currents (10 and 15 µA); the followers at the
   servo's currents are in the lsbias runs.
