@@ -10,7 +10,7 @@ from . import model, product
 
 # SIGMAS FROM THE BLOCK BENCHES
 COMPARATOR_MV = 2.43        # cmp_mc, 30 seeds, tt (note on the comparator's input offset)
-OTA_OUTPUT_MV = 3.5         # the plan's bound, output-referred; no block bench draws the OTA alone
+OTA_OUTPUT_MV = 5.61        # ota_mc, seeds 1 to 30, tt: 1.70 uA at the folding nodes times the model's 3.30 mV/uA
 X_EQ_MV = 5.8               # both x followers and quad_in together (note on the x-equivalent offset)
 DAC_UNIT_LSB2 = 2.1e-5      # independent part of one unit's variance (note on the DAC unit grouping)
 DAC_WIDTH_LSB2 = 1.6e-5     # width part of one copy, fully correlated within a device
