@@ -119,7 +119,10 @@ drawn from the current GDS by `scripts/layout_png.py`.
 
 What is not built yet or not met is listed in `signoff/pending`:
 
-- the OTA's offset sigma in the model's mismatch draws, which is the plan's bound (`doc/model.md`)
+- the model's noise split by block, which its bench makes at one input state (x = 0, y at full
+  scale) and at the corner's own temperature only (`doc/model.md`)
+- the OTA's output offset sigma over 30 seeds (ota_mc), 5.03 mV at tt and 6.45 mV at ff, above the
+  plan's 3.5 mV, while the mismatch draws keep 17 codes of search headroom (`doc/model.md`)
 - the planted quad_in fault at half width, which signoff cannot measure through the extracted core
   (note on the half-width quad_in fault)
 - two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at

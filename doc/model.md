@@ -103,24 +103,60 @@ vanishes, body factor included, because A and B then stay equal.
 | comparator offset | 2.43 mV | cmp_mc, 30 seeds at tt (note on the comparator's input offset) |
 | x-equivalent offset of the followers and quad_in | 5.8 mV, split equally between the two followers | xeq_share (note on the x-equivalent offset) |
 | DAC bits | √((2.1e-5 + 2·1.6e-5)/2^k) of bit k, 1.1 % of the half bit | dac_mc, 30 samples (note on the DAC unit grouping) |
-| OTA output offset | 3.5 mV | the plan's bound; no block bench draws the OTA alone |
+| OTA output offset | 5.61 mV, 1.70 µA at the folding nodes | ota_mc, 30 seeds at tt, referred through the model's loop (below) |
 
-The x step is 2.03 mV of output a code at Yref = 264.2 mV (x trim block bench). The run of
-`make draws` at commit 9e23dcd printed:
+The x step is 2.03 mV of output a code at Yref = 264.2 mV (x trim block bench).
 
-| Figure | Mean | Sigma | 99th percentile | Worst of 200 |
+### OTA offset
+
+The OTA bench (`benches/blocks/ota_mc.sp`) closes the core's loop around the schematic OTA and
+CMFB at x = y = 0, with the trim currents balanced as at code 31.5. Only the OTA and the CMFB draw
+mismatch. The quads are kit devices of their cells' sizes, and they, the bias mirrors and the trim
+mirrors carry mm_ok=0. The gate levels, bias currents and DAC current are those of
+`benches/core.sp` at each corner, and the outputs carry 10 pF each. One operating point is read a
+seed, and the last seed is read again with 1 µA moved from trimm to trimp. The ss and ff copies
+are `ota_mc_ss.sp` and `ota_mc_ff.sp`. All runs are `scripts/ngrun` at commit 8543620, seeds 1 to
+30, schematic:
+
+| Corner | Output sigma | Mean | Output per µA of trim | Sigma at the folding nodes |
 |---|---|---|---|---|
-| offset_raw | 2.93 mV | 2.31 mV | 10.3 mV | 12.9 mV |
-| offset_cal | 0.287 mV | 0.209 mV | 0.782 mV | 0.886 mV |
-| search headroom | 28.7 codes | 1.5 codes | | 22 codes |
-| x search headroom | 28.1 codes | 2.0 codes | | 21 codes |
-| static error with mismatch | 0.704 %FS | 0.136 %FS | 1.054 %FS | 1.068 %FS |
-| gain_k | 4.082 | 0.005 | | |
+| tt, 3.3 V, 27 C | 5.03 mV | 0.39 mV | 2.96 mV | 1.70 µA |
+| ss, 3.0 V, -40 C, slow passives | 3.60 mV | 0.21 mV | 2.72 mV | 1.33 µA |
+| ff, 3.6 V, 85 C, fast passives | 6.45 mV | 0.65 mV | 2.93 mV | 2.20 µA |
 
-No draw exceeded 2 %FS, 4 mV or 2 codes of headroom. Every search kept 21 codes or more from the
-ends, so the range covers the OTA's and the comparator's offsets together with a wide margin. The
-model has no settling, noise or release step, so its offset_cal is lower than the cal bench's, and
-the draws do not stand in for static_mismatch.
+The CMFB adds nothing to the differential offset. Copies of the tt deck that left mismatch on
+one group of devices at a time (at commit 8543620, not kept) gave 4.11 mV for the input pair,
+1.74 mV for the folding sinks and 0.23 mV for the cascode current sources. With the kit's PMOS
+width and length draws set to zero the input pair gave 1.56 mV. Most of the sigma is therefore
+the 3 nm length draw of the 0.5 µm input pair, which the kit shares between all 40 fingers of the
+device, so it is pessimistic (kit notes). Every corner is above the plan's bound of 3.5 mV, ss
+only just.
+
+The draws take the OTA's offset as a current and refer it through the model's own loop. At tt the
+model gives 3.30 mV of output a µA at the folding nodes, and the extracted chain gives 3.22 mV
+(the model bench's loop deck of the run below, read at codes 31 and 32, not kept). The bench's
+schematic loop gives 2.96 mV. OTA_OUTPUT_MV is therefore 1.70 µA times 3.30 mV/µA, or 5.61 mV of
+differential output.
+
+### Results
+
+`make draws` at commit 4b8c8cf printed the figures below (tt, extracted core, 200 draws, seed 1).
+The same parameters with the former 3.5 mV (draws.py of commit 8543620) gave the figures of
+commit 9e23dcd exactly, and the last column is theirs.
+
+| Figure | Mean | Sigma | 99th percentile | Worst of 200 | Worst with 3.5 mV |
+|---|---|---|---|---|---|
+| offset_raw | 4.68 mV | 3.69 mV | 16.6 mV | 20.4 mV | 12.9 mV |
+| offset_cal | 0.315 mV | 0.225 mV | 0.796 mV | 0.872 mV | 0.886 mV |
+| search headroom | 27.7 codes | 2.2 codes | | 17 codes | 22 codes |
+| x search headroom | 28.1 codes | 2.0 codes | | 21 codes | 21 codes |
+| static error with mismatch | 0.700 %FS | 0.127 %FS | 0.995 %FS | 1.057 %FS | 1.068 %FS |
+| gain_k | 4.082 | 0.005 | | | |
+
+No draw exceeded 2 %FS, 4 mV or 2 codes of headroom. Every offset search kept 17 codes or more
+from the ends, so the range still covers the OTA's and the comparator's offsets together with a
+wide margin. The model has no settling, noise or release step, so its offset_cal is lower than
+the cal bench's, and the draws do not stand in for static_mismatch.
 
 ## Noise
 
@@ -129,18 +165,18 @@ blocks in power. The loop deck runs .noise on the differential output with x = 0
 scale, where the x followers' noise reaches the output, and the bench books every device's
 contribution to its block by its instance path. The blocks must add up to ngspice's total output
 density, or the bench fails. ngspice's devices are silent in transient, so this is an estimate
-from .noise, as the noise bench's is.
+from .noise, as the noise bench's is. Both states below are at tt, 27 C.
 
-| Block | tt, 27 C | Budget |
-|---|---|---|
-| x followers | 97.4 µV | 50 µV |
-| both quads | 70.1 µV | 80 µV |
-| OTA and CMFB | 35.1 µV | 50 µV |
-| switches and x trim | 23.8 µV | 30 µV with the rest |
-| trim DACs | 6.8 µV | |
-| bench source resistors | 5.8 µV | |
-| bias and servo | 0.4 µV | |
-| total | 127.6 µV, 62.83 dB of dynamic range | 112 µV |
+| Block | x = 0, y at full scale | x at full scale, y = 0 | Budget |
+|---|---|---|---|
+| x followers | 97.4 µV | 0.03 µV | 50 µV |
+| both quads | 70.1 µV | 69.3 µV | 80 µV |
+| OTA and CMFB | 35.1 µV | 34.0 µV | 50 µV |
+| switches and x trim | 23.8 µV | 0.9 µV | 30 µV with the rest |
+| trim DACs | 6.8 µV | 3.5 µV | |
+| bench source resistors | 5.8 µV | 1.9 µV | |
+| bias and servo | 0.4 µV | 0.2 µV | |
+| total | 127.6 µV, 62.83 dB of dynamic range | 77.3 µV, 67.18 dB | 112 µV |
 
 The same bench gave 101.1 µV (64.86 dB) at ss_cold and 155.1 µV (61.14 dB) at ff_hot.
 
@@ -149,3 +185,11 @@ These are from `signoff sim signoff/kerquad.toml model --corner tt -j 1` at comm
 noise bench at the same point (`signoff sim signoff/kerquad.toml noise --corner tt --at temp=27
 -j 1`) gave 127.5 µV and 62.84 dB for x = 0, y at full scale. The x followers take twice their
 budget, and the total stays inside the 177 µV that the dr row allows.
+
+The second column is not printed by the bench. It comes from a copy of the loop deck of the
+`make draws` run at commit 4b8c8cf (extracted core, tt, 27 C, not kept), with the code at 31.5 and
+.noise run at both states in turn, as in the noise bench, and booked by the bench's own functions.
+Its first state gave the bench's figures to the last digit. With y at zero the x path is silent, and the quads and the
+amplifier make up nearly all of the noise. The bench runs only the first state, because a second
+.noise needs its own operating point (about 2,100 Newton iterations with gmin stepping), which adds
+5.9 s of CPU to every corner of the bench.
