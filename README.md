@@ -83,6 +83,11 @@ The SAR's logic bench came after that run. `signoff sim signoff/kerquad.toml log
 logic_reset are met. On a patched copy the planted fault no_inversion gave failures = 18, so
 logic_bench misses (SAR logic bench, Results).
 
+The planted fault quad_half_width draws quad_in's M1 at half width in both the schematic and the
+layout script. On a copy of commit 700d222 with the patch applied and `make netlists extract`
+rerun, `signoff sim signoff/kerquad.toml static --corner tt -j 1` read static_err = 58.73 %FS at
+27 C against its limit of 2 %FS (note on the half-width quad_in fault).
+
 pm_dm fell from 85.41 to 80.69 deg and bw_x rose from 2.048 to 2.116 MHz when the benches moved to
 Magic's merged extraction of the core. Magic writes no pre_layout flag, so the kit adds its own
 pre-layout estimate of overlap and fringe capacitance on top of the extracted wiring, where
@@ -120,8 +125,6 @@ drawn from the current GDS by `scripts/layout_png.py`.
 What is not built yet or not met is listed in `signoff/pending`:
 
 - the OTA's offset sigma in the model's mismatch draws, which is the plan's bound (`doc/model.md`)
-- the planted quad_in fault at half width, which signoff cannot measure through the extracted core
-  (note on the half-width quad_in fault)
 - two block-bench cases at the crossings (`doc/crossings.md`): the shift servo's overdrive at
   ss, -40 C, 3.0 V, which leaves the quads 2 and 22 mV short of their 0.15 V triode margin, and
   the comparator's decision delay at ss, 85 C, 3.0 V (22.4 ns against 20 ns, every decision
