@@ -33,8 +33,8 @@ and every bench simulates Magic's extraction of it with parallel fingers merged 
 ## Results
 
 Every figure below was printed by `signoff run signoff/kerquad.toml` from `.ci/run` on a clean
-clone of commit 8b76fc8 with an empty HOME (SIGNOFF OPEN for kerquad, SIGNOFF PASS for core,
-46 minutes for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+clone of commit 0f3e041 with an empty HOME (SIGNOFF PASS for kerquad and for core, 69 minutes
+for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
 -40 C) and ff_hot (ff, 3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
 blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
 schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
@@ -56,15 +56,15 @@ for is given, and the project's own rows follow the locked ones.
 | dr | ≥ 60 dB | 60.83 dB | ss_cold temp=85 | met |
 | ls_stability | ≤ 10 % | 6.707 % | ff_hot temp=85 | met |
 | bias_startup | ≥ 1 | 1 | tt | met |
-| model_agreement | ≤ 0.3 %FS | none |  | built after that run; 0.154 %FS at ss_cold from `signoff sim` at commit 2ee771d (`doc/model.md`) |
-| logic_bench | ≤ 0 | none |  | open, not built |
-| logic_reset | ≤ 0 | none |  | open, not built |
-| flow_setup_slow | ≥ 0 ns | none |  | open, not built |
-| flow_hold_slow | ≥ 0 ns | none |  | open, not built |
-| flow_setup_fast | ≥ 0 ns | none |  | open, not built |
-| flow_hold_fast | ≥ 0 ns | none |  | open, not built |
-| flow_route | ≤ 0 | none |  | open, not built |
-| thd | ≤ -46 dBc | -52.93 dBc | ss_cold | stretch, met |
+| model_agreement | ≤ 0.3 %FS | 0.1541 %FS | ss_cold | met |
+| logic_bench | ≤ 0 | 0 | RTL, no corner | met |
+| logic_reset | ≤ 0 | 0 | RTL, no corner | met |
+| flow_setup_slow | ≥ 0 ns | 9.718 ns | routed block | met |
+| flow_hold_slow | ≥ 0 ns | 0.3899 ns | routed block | met |
+| flow_setup_fast | ≥ 0 ns | 9.886 ns | routed block | met |
+| flow_hold_fast | ≥ 0 ns | 0.1267 ns | routed block | met |
+| flow_route | ≤ 0 | 0 | routed block | met |
+| thd | ≤ -46 dBc | -52.92 dBc | ss_cold | stretch, met |
 | drift | ≤ 2 mV | 0.5616 mV | tt sample 3 | stretch, met |
 | *project's own* | | | | |
 | search_headroom | ≥ 2 codes | 22 codes | ff_hot sample 1 | met |
@@ -78,15 +78,12 @@ for is given, and the project's own rows follow the locked ones.
 | ls_stability_low_supply | ≤ 10 % | 6.846 % | ff_hot temp=85 vdd=3.0 | met |
 | dac_disable | ≤ 3.63 V | 3.611 V | ss_cold vdd=3.6 | met |
 
-The SAR's logic bench came after that run. `signoff sim signoff/kerquad.toml logic` at commit
-29a556d printed failures = 0 and unknown_outputs = 0 on the RTL in Icarus, so logic_bench and
-logic_reset are met. On a patched copy the planted fault no_inversion gave failures = 18, so
-logic_bench misses (SAR logic bench, Results).
-
-The planted fault quad_half_width draws quad_in's M1 at half width in both the schematic and the
-layout script. On a copy of commit 700d222 with the patch applied and `make netlists extract`
-rerun, `signoff sim signoff/kerquad.toml static --corner tt -j 1` read static_err = 58.73 %FS at
-27 C against its limit of 2 %FS (note on the half-width quad_in fault).
+The three planted faults of the kerquad configuration were caught in that run (faults, 3 of 3).
+startup_gate fails bias_startup, no_inversion fails logic_bench, and quad_half_width, which draws
+quad_in's M1 at half width in both the schematic and the layout script, fails static_err. On a
+copy of commit 700d222 with that patch applied, `signoff sim signoff/kerquad.toml static --corner
+tt -j 1` read static_err = 58.73 %FS at 27 C against its limit of 2 %FS (note on the half-width
+quad_in fault).
 
 pm_dm fell from 85.41 to 80.69 deg and bw_x rose from 2.048 to 2.116 MHz when the benches moved to
 Magic's merged extraction of the core. Magic writes no pre_layout flag, so the kit adds its own
@@ -97,21 +94,13 @@ signoff/core.toml judges the drawn core alone: zero DRC errors, an LVS match, ca
 extraction and core_static met (0.60, 0.78 and 0.50 %FS at tt, ss_cold and ff_hot), and its
 planted fault (the output quad's gates exchanged in the layout script) fails lvs.
 
-The five flow rows were not built at that run. The SAR goes through the kit's stock OpenROAD
-flow (`make flow`, configuration and SDC in `flow/`), and the flow bench times the routed block in
-OpenSTA with the flow's extracted parasitics, once with the slow Liberty (1.08 V, 125 C) alone and
-once with the fast one (1.32 V, -40 C), under the SDC's 5 % derate. `signoff sim
-signoff/kerquad.toml flow --corner tt` at commit abed2f7 printed these figures of the routed
-layout:
-
-| Figure | Slow | Fast |
-|---|---|---|
-| worst setup slack | 9.718 ns | 9.886 ns |
-| worst hold slack | 0.390 ns | 0.127 ns |
-
-The detailed router ended with 0 violations. The block has 462 standard cells (52 flip-flops)
-with 6,369 µm² of cell area on a die of 167.4 by 167.4 µm, and the flow took 122 s of wall time on
-two cores. The setup slack is that of the 10 ns bound on en and bias_ok into their synchronisers.
+The SAR goes through the kit's stock OpenROAD flow (`make flow`, configuration and SDC in
+`flow/`), and the flow bench times the routed block in OpenSTA with the flow's extracted
+parasitics, once with the slow Liberty (1.08 V, 125 C) alone and once with the fast one (1.32 V,
+-40 C), under the SDC's 5 % derate. The flow rows above are those slacks. The detailed router
+ended with 0 violations. The block has 462 standard cells (52 flip-flops) with 6,369 µm² of cell
+area on a die of 167.4 by 167.4 µm, and `make flow` took 122 s of wall time on two cores at commit
+abed2f7. The setup slack is that of the 10 ns bound on en and bias_ok into their synchronisers.
 The comparator's decision, which arrives 50 ns after the clock edge in the SDC, keeps 48.7 ns at
 the slow corner.
 
@@ -136,6 +125,10 @@ What is not built yet or not met is listed in `signoff/pending`:
   35.9 million of its budget, after three recorded cuts (note on bench cost)
 - the crossing runner, which judges block benches by criteria of its own where signoff should
   (review of the drawn core, G4)
+- the comparator's offset sigma over 30 seeds, 2.43 to 2.78 mV, above the 2.07 mV that the trim
+  range was planned with (note on the comparator's input offset)
+- signoff's use of Magic's merged extraction, to which the kit adds its pre-layout capacitance
+  estimate (a tool item, note on the merged extraction)
 
 The calibration with an offset placed near each end of the trim range is a longer sweep outside
 CI, `make cal-ends` (`benches/cal_ends.toml`), and its results are in the note on the offset near
@@ -203,15 +196,18 @@ the cal bench holds most of its time. The main bench, whole, takes about six min
 whole of CI took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in
 the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec group) at commit
 8b76fc8, and 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit
-dccd0cb with an empty HOME, on an otherwise idle 8-core machine. The circuit and the benches'
-decks are the same at 6468c07, 8b76fc8 and dccd0cb, so the table above holds for all three. The model, logic and flow rows were measured apart: the model bench
+dccd0cb with an empty HOME, on an otherwise idle 8-core machine. On a clean clone of commit
+0f3e041 with an empty HOME it took 69 minutes (4,145 s): 57 minutes in the kerquad spec group,
+which now holds the model bench, 8 minutes in its faults check and 159 s in `make flow`. For the
+about five minutes of that run another sign-off on the same machine held two cores. The circuit
+and the benches' decks are the same at 6468c07, 8b76fc8, dccd0cb and 0f3e041 (apart from the
+thd deck), so the table above holds for all of them. The model, logic and flow rows were measured apart: the model bench
 with `signoff sim signoff/kerquad.toml model --corner tt -j 1` (`doc/model.md`), and the logic and
 flow benches with `signoff sim` at commit 0eb9f32 under `/usr/bin/time`. The flow bench times what
 `make flow` built, and `make flow` itself took 120 s of wall time on two cores before it.
 
-CI runs `make flow` once before the sign-off, which adds the flow's 122 s of wall time on two
-cores (149 CPU-s for the flow and the bench together, commit abed2f7), and the flow bench then
-only times the routed block.
+CI runs `make flow` once before the sign-off, and the flow bench then only times the routed
+block.
 
 ## Layout of the tree
 
