@@ -91,3 +91,30 @@ the bias and 35 in the comparator. We weighed the cuts that are left against the
 
 Neither remaining cut reaches the budget alone: 644 MOSFETs would need 55,700 iterations, 27 %
 fewer than today. The row stays open at 53.8 million evaluations.
+
+## Where the sign-off's wall time goes
+
+The clean-clone CI run of commit 0f3e041 took 69 minutes, 57 of them in the kerquad spec group.
+We read each run's start and end from the times of its files in the run's spec folder (the
+command file written at launch, and the log last written at the end). The 104 runs of the spec
+group add up to 24,455 s of wall time, run eight at a time.
+
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| cal | 33 | 18,297 s | 634 s |
+| whole | 4 | 2,373 s | 630 s |
+| startup | 3 | 1,213 s | 447 s |
+| static | 11 | 633 s | 66 s |
+| model | 3 | 407 s | 161 s |
+| every other bench | 50 | 1,532 s | 131 s |
+
+- Eight runs were in flight for the first 45 minutes. A cal run takes 400 to 630 s among seven
+  others, against 392 s of analysis alone, because the eight runs share the machine's memory
+  bandwidth.
+- The last 8 minutes held one run, the whole bench at ss_cold with vdda at 3.6 V (503 s) for
+  rating_cold_high, which signoff started after every row of the locked list. Started first, it
+  would have cut about 6 minutes.
+- The cal bench holds 75 % of the run time. At 30 minutes the whole sum would have to fall to
+  about 11,500 s, which is less than the cal runs alone take today.
+
+The faults check took another 8 minutes, most of it the three startup runs of the start-up fault.
