@@ -112,8 +112,9 @@ group add up to 24,455 s of wall time, run eight at a time.
   others, against 392 s of analysis alone, because the eight runs share the machine's memory
   bandwidth.
 - The last 8 minutes held one run, the whole bench at ss_cold with vdda at 3.6 V (503 s) for
-  rating_cold_high, which signoff started after every row of the locked list. Started first, it
-  would have cut about 6 minutes.
+  rating_cold_high, which signoff started 49 minutes into the group. Started first, it would
+  have cut about 6 minutes. The order of the runs is signoff's, and we have not found a setting
+  of the configuration that moves it.
 - The cal bench holds 75 % of the run time. At 30 minutes the whole sum would have to fall to
   about 11,500 s, which is less than the cal runs alone take today.
 
