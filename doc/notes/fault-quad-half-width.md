@@ -53,6 +53,10 @@ the worktree and on a copy built with `make all`, then patched and rebuilt with
 static_err reads 58.73 %FS against its limit of 2 %FS, within 0.11 %FS of the 58.62 %FS that the
 schematics gave at 27 C (below), and the trim code moves from 31.5 to 32.5 as it did there.
 
+In the sign-off of the clean-clone CI run of commit 0f3e041, the faults check applied the patch,
+ran `make netlists extract` and simulated static_err alone. All 9 of its values missed, from
+51.66 to 62.64 %FS, the worst at ss_cold and 85 C, so the fault was caught.
+
 ## What the fault does to the circuit and the model
 
 The model bench was run on the schematics, with and without the patch
