@@ -114,9 +114,10 @@ CMFB at x = y = 0, with the trim currents balanced as at code 31.5. Only the OTA
 mismatch. The quads are kit devices of their cells' sizes, and they, the bias mirrors and the trim
 mirrors carry mm_ok=0. The gate levels, bias currents and DAC current are those of
 `benches/core.sp` at each corner, and the outputs carry 10 pF each. One operating point is read a
-seed, and the last seed is read again with 1 µA moved from trimm to trimp. The ss and ff copies
-are `ota_mc_ss.sp` and `ota_mc_ff.sp`. All runs are `scripts/ngrun` at commit 8543620, seeds 1 to
-30, schematic:
+seed, and the last seed is read again with 1 µA moved from trimm to trimp. The loop is in
+`ota_mc_loop.spice`, and `ota_mc.sp`, `ota_mc_ss.sp` and `ota_mc_ff.sp` set each corner's
+libraries and levels around it. All runs are `scripts/ngrun` at commit 8543620, seeds 1 to 30,
+schematic, and the three decks printed the same figures at commit aedcd83:
 
 | Corner | Output sigma | Mean | Output per µA of trim | Sigma at the folding nodes |
 |---|---|---|---|---|
