@@ -198,16 +198,14 @@ the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec gro
 8b76fc8, and 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit
 dccd0cb with an empty HOME, on an otherwise idle 8-core machine. On a clean clone of commit
 0f3e041 with an empty HOME it took 69 minutes (4,145 s): 57 minutes in the kerquad spec group,
-which now holds the model bench, 8 minutes in its faults check and 159 s in `make flow`. For the
+which now holds the model bench, 8 minutes in its faults check and 159 s in `make flow`. For
 about five minutes of that run another sign-off on the same machine held two cores. The circuit
-and the benches' decks are the same at 6468c07, 8b76fc8, dccd0cb and 0f3e041 (apart from the
-thd deck), so the table above holds for all of them. The model, logic and flow rows were measured apart: the model bench
-with `signoff sim signoff/kerquad.toml model --corner tt -j 1` (`doc/model.md`), and the logic and
-flow benches with `signoff sim` at commit 0eb9f32 under `/usr/bin/time`. The flow bench times what
-`make flow` built, and `make flow` itself took 120 s of wall time on two cores before it.
-
-CI runs `make flow` once before the sign-off, and the flow bench then only times the routed
-block.
+and the benches' decks are the same at 6468c07, 8b76fc8, dccd0cb and 0f3e041 (apart from the thd
+deck), so the table above holds for all of them. The model, logic and flow rows were measured
+apart: the model bench with `signoff sim signoff/kerquad.toml model --corner tt -j 1`
+(`doc/model.md`), and the logic and flow benches with `signoff sim` at commit 0eb9f32 under
+`/usr/bin/time`. CI runs `make flow` once before the sign-off, so the flow bench only times the
+routed block.
 
 ## Layout of the tree
 
