@@ -34,7 +34,8 @@ and every bench simulates Magic's extraction of it with parallel fingers merged 
 
 Every figure below was printed by `signoff run signoff/kerquad.toml` from `.ci/run` on a clean
 clone of commit 0f3e041 with an empty HOME (SIGNOFF PASS for kerquad and for core, 69 minutes
-for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+for the whole of CI on 8 cores). The same run on a clean clone of commit bd773b1, whose circuit
+and decks are those of 0f3e041, printed the same figures to the fourth digit, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
 -40 C) and ff_hot (ff, 3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
 blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
 schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
@@ -175,21 +176,22 @@ thread, nominal devices, at commit 6468c07, with other runs sharing the machine)
 evaluations of that run (Newton iterations times MOSFETs), which do not depend on the machine's
 load. The budgets are the plan's. The note on bench cost has the full profile before and after.
 
-| Bench | Rows | Analysis time | Evaluations | Budget |
-|---|---|---|---|---|
-| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 392 s | 53.8 M | 150 s, 35.9 M |
-| whole | function_tt, function, rating, rating_cold_high | 373 s | 51.9 M | 90 s |
-| startup | bias_startup | 345 s | 44.3 M | 30 s |
-| dac_disable | dac_disable | 133 s (at 3.0 V) | 17.1 M | |
-| thd | thd | 38 s (at -40 C) | 5.4 M | 60 s |
-| stb | pm_dm, pm_cm | 24 s | 3.9 M | 10 s |
-| ls | ls_stability, ls_stability_low_supply | 23 s | 3.3 M | 10 s |
-| noise | dr | 18 s | 3.0 M | 10 s |
-| static | static_err and its crossing rows | 7 s for the grid | 1.2 M | 20 s |
-| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s |
-| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | |
-| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | |
-| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | |
+| Bench | Rows | Analysis time | Evaluations | Budget | Runs in CI, their summed wall time |
+|---|---|---|---|---|---|
+| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 392 s | 53.8 M | 150 s, 35.9 M | 33, 16,238 s |
+| whole | function_tt, function, rating, rating_cold_high | 373 s | 51.9 M | 90 s | 4, 2,215 s |
+| startup | bias_startup | 345 s | 44.3 M | 30 s | 3, 1,136 s |
+| dac_disable | dac_disable | 133 s (at 3.0 V) | 17.1 M | | 1, 118 s |
+| thd | thd | 38 s (at -40 C) | 5.4 M | 60 s | 3, 297 s |
+| stb | pm_dm, pm_cm | 24 s | 3.9 M | 10 s | 9, 233 s |
+| ls | ls_stability, ls_stability_low_supply | 23 s | 3.3 M | 10 s | 10, 235 s |
+| noise | dr | 18 s | 3.0 M | 10 s | 9, 192 s |
+| static | static_err and its crossing rows | 7 s for the grid | 1.2 M | 20 s | 11, 520 s |
+| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 71 s |
+| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 396 s |
+| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, under 1 s |
+| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | | 1, 1 s |
+| drift | drift | | | | 5, 264 s |
 
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
@@ -204,7 +206,10 @@ and the benches' decks are the same at 6468c07, 8b76fc8, dccd0cb and 0f3e041 (ap
 deck), so the table above holds for all of them. The model, logic and flow rows were measured
 apart: the model bench with `signoff sim signoff/kerquad.toml model --corner tt -j 1`
 (`doc/model.md`), and the logic and flow benches with `signoff sim` at commit 0eb9f32 under
-`/usr/bin/time`. CI runs `make flow` once before the sign-off, so the flow bench only times the
+`/usr/bin/time`. The last column is read from the times of the run folders of the sign-off in the
+clean-clone CI run of commit bd773b1, eight runs at a time. That run of `.ci/run` (empty HOME,
+otherwise idle machine) passed in 63 minutes (3,787 s): 52 minutes in the kerquad spec group,
+8 minutes in its faults check and 156 s in `make flow`. CI runs `make flow` once before the sign-off, so the flow bench only times the
 routed block.
 
 ## Layout of the tree

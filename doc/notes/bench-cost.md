@@ -119,3 +119,7 @@ group add up to 24,455 s of wall time, run eight at a time.
   about 11,500 s, which is less than the cal runs alone take today.
 
 The faults check took another 8 minutes, most of it the three startup runs of the start-up fault.
+
+The clean-clone CI run of commit bd773b1, on an otherwise idle machine, took 63 minutes, 52 of
+them in the spec group. Its 104 runs add up to 21,915 s (cal 16,238 s), and the same whole run at
+ss_cold and 3.6 V was again the last one, alone for its final 5.5 minutes.
