@@ -62,13 +62,15 @@ $(BUILD)/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
 	test -s $@
 
-# the drawn core extracted with its parallel fingers merged, the netlist that signoff takes
+# the drawn core extracted with its parallel fingers merged, the netlist that signoff takes;
+# Magic writes its capacitors in a varying order, so they are put in one fixed order
 extract: $(BUILD)/extract/core.spice
 
-$(BUILD)/extract/core.spice: $(BUILD)/layout/core.gds layout/extract.tcl spice/core.spice
+$(BUILD)/extract/core.spice: $(BUILD)/layout/core.gds layout/extract.tcl spice/core.spice scripts/sort_caps.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl < /dev/null
 	test -s $@
+	$(PYTHON) scripts/sort_caps.py $@
 
 # datasheet plots, from a signoff sim of the static, cal, bw and noise benches at tt
 plots: all
