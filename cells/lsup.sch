@@ -82,3 +82,24 @@ C {lab_pin.sym} 380 600 0 0 {name=l44 lab=g1}
 C {lab_pin.sym} 420 630 0 0 {name=l45 lab=n2}
 C {lab_pin.sym} 420 600 0 0 {name=l46 lab=vss}
 T {dummy, takes back the charge M8 leaves on n2} 340 650 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS UNTIL DRAWN, ABOUT 0.1 fF PER um OF ROUTE} 740 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=l100 lab=u1}
+C {lab_pin.sym} 800 330 0 0 {name=l101 lab=vss}
+T {cross node, about 30 um of route with the gates it drives} 740 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 0 {name=l102 lab=u2}
+C {lab_pin.sym} 1000 330 0 0 {name=l103 lab=vss}
+T {cross node, as u1} 940 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l104 lab=n1}
+C {lab_pin.sym} 1200 330 0 0 {name=l105 lab=vss}
+T {cascode node, as u1} 1140 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=l106 lab=n2}
+C {lab_pin.sym} 1400 330 0 0 {name=l107 lab=vss}
+T {cascode node, as u1} 1340 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l108 lab=outb}
+C {lab_pin.sym} 1600 330 0 0 {name=l109 lab=vss}
+T {complement, as u1; out carries the route between blocks} 1540 350 0 0 0.2 0.2 {}
