@@ -140,6 +140,7 @@ xw_pos_h pos_h vss cparasitic c=30f
 xw_neg_h neg_h vss cparasitic c=30f
 xw_decision_h decision_h vss cparasitic c=30f
 xw_servo_ok servo_ok vss cparasitic c=30f
+xw_vcm vcm vss cparasitic c=100f
 .ends kerquad_blocks
 
 * The same blocks with the x trim held at code 32, its half bit low, and the y reference off, for
