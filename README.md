@@ -33,10 +33,12 @@ and every bench simulates Magic's extraction of it with parallel fingers merged 
 ## Results
 
 Every figure below was printed by `signoff run signoff/kerquad.toml` from `.ci/run` on a clean
-clone of commit 0f3e041 with an empty HOME (SIGNOFF PASS for kerquad and for core, 69 minutes
-for the whole of CI on 8 cores). The same run on a clean clone of commit bd773b1, whose circuit
-and decks are those of 0f3e041, printed the same figures to the fourth digit, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
--40 C) and ff_hot (ff, 3.6 V, 85 C). Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
+clone of commit e86a232 with an empty HOME (SIGNOFF PASS for kerquad and for core, 59 minutes
+for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
+ff_hot (ff, 3.6 V, 85 C). That commit adds estimated wire loads inside the up shifter and on vcm
+(note on the not-a-number stop of dac_disable). The clean-clone run of commit bd773b1, without
+them, printed the same worst figures to the fourth digit; the largest change of any of the 247
+values was 0.03 %, in offset_cal of one ss_cold sample. Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
 blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
 schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
 for is given, and the project's own rows follow the locked ones.
@@ -122,14 +124,19 @@ What is not built yet or not met is listed in `signoff/pending`:
   right)
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
-- the CPU time of the benches: a cal run at tt takes 53.8 million device evaluations against the
-  35.9 million of its budget, after three recorded cuts (note on bench cost)
+- the CPU time of the benches: a cal run at tt takes 52.5 million device evaluations against the
+  35.9 million of its budget, after three recorded cuts, and CI 59 minutes against the 30-minute
+  aim (note on bench cost)
 - the crossing runner, which judges block benches by criteria of its own where signoff should
   (review of the drawn core, G4)
 - the comparator's offset sigma over 30 seeds, 2.43 to 2.78 mV, above the 2.07 mV that the trim
   range was planned with (note on the comparator's input offset)
 - signoff's use of Magic's merged extraction, to which the kit adds its pre-layout capacitance
   estimate (a tool item, note on the merged extraction)
+
+Also not done: the up shifter carries estimated wire loads on its internal nets, and every net
+between blocks carries one, but the other cells that are not drawn have none on their internal
+nets yet (note on the not-a-number stop of dac_disable).
 
 The calibration with an offset placed near each end of the trim range is a longer sweep outside
 CI, `make cal-ends` (`benches/cal_ends.toml`), and its results are in the note on the offset near
@@ -172,45 +179,42 @@ The machine must have ngspice 45 with OSDI and XSPICE, Icarus Verilog, xschem, t
 ## CPU time
 
 Analysis time of one run as ngspice prints it (`scripts/profile.py BENCH --corner tt`, one
-thread, nominal devices, at commit 6468c07, with other runs sharing the machine), and the device
+thread, nominal devices, at commit e86a232, five or six runs sharing the machine), and the device
 evaluations of that run (Newton iterations times MOSFETs), which do not depend on the machine's
-load. The budgets are the plan's. The note on bench cost has the full profile before and after.
+load. The budgets are the plan's. The note on bench cost has the full profiles, before and after.
 
 | Bench | Rows | Analysis time | Evaluations | Budget | Runs in CI, their summed wall time |
 |---|---|---|---|---|---|
-| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 392 s | 53.8 M | 150 s, 35.9 M | 33, 16,238 s |
-| whole | function_tt, function, rating, rating_cold_high | 373 s | 51.9 M | 90 s | 4, 2,215 s |
-| startup | bias_startup | 345 s | 44.3 M | 30 s | 3, 1,136 s |
-| dac_disable | dac_disable | 133 s (at 3.0 V) | 17.1 M | | 1, 118 s |
-| thd | thd | 38 s (at -40 C) | 5.4 M | 60 s | 3, 297 s |
-| stb | pm_dm, pm_cm | 24 s | 3.9 M | 10 s | 9, 233 s |
-| ls | ls_stability, ls_stability_low_supply | 23 s | 3.3 M | 10 s | 10, 235 s |
-| noise | dr | 18 s | 3.0 M | 10 s | 9, 192 s |
-| static | static_err and its crossing rows | 7 s for the grid | 1.2 M | 20 s | 11, 520 s |
-| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 71 s |
-| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 396 s |
-| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, under 1 s |
-| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | | 1, 1 s |
-| drift | drift | | | | 5, 264 s |
+| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 358 s | 52.5 M | 150 s, 35.9 M | 33, 15,721 s |
+| whole | function_tt, function, rating, rating_cold_high | 354 s | 50.6 M | 90 s | 4, 2,064 s |
+| startup | bias_startup | 292 s | 44.3 M | 30 s | 3, 1,124 s |
+| dac_disable | dac_disable | 108 s (at ss_cold, 3.0 V) | 17.0 M | | 1, 123 s |
+| thd | thd | 55 s (at -40 C) | 8.9 M | 60 s | 3, 312 s |
+| stb | pm_dm, pm_cm | 23 s | 3.9 M | 10 s | 9, 240 s |
+| ls | ls_stability, ls_stability_low_supply | 21 s | 3.3 M | 10 s | 10, 217 s |
+| noise | dr | 17 s | 3.0 M | 10 s | 9, 160 s |
+| static | static_err and its crossing rows | 8 s for the grid | 1.2 M | 20 s | 11, 546 s |
+| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 88 s |
+| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 380 s |
+| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, 1 s |
+| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | | 1, under 1 s |
+| drift | drift | | | | 5, 272 s |
 
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
 whole of CI took 53 minutes at commit e6cf85f and 105 minutes at commit c46ab73 (96 of them in
 the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec group) at commit
-8b76fc8, and 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit
-dccd0cb with an empty HOME, on an otherwise idle 8-core machine. On a clean clone of commit
-0f3e041 with an empty HOME it took 69 minutes (4,145 s): 57 minutes in the kerquad spec group,
-which now holds the model bench, 8 minutes in its faults check and 159 s in `make flow`. For
-about five minutes of that run another sign-off on the same machine held two cores. The circuit
-and the benches' decks are the same at 6468c07, 8b76fc8, dccd0cb and 0f3e041 (apart from the thd
-deck), so the table above holds for all of them. The model, logic and flow rows were measured
-apart: the model bench with `signoff sim signoff/kerquad.toml model --corner tt -j 1`
-(`doc/model.md`), and the logic and flow benches with `signoff sim` at commit 0eb9f32 under
-`/usr/bin/time`. The last column is read from the times of the run folders of the sign-off in the
-clean-clone CI run of commit bd773b1, eight runs at a time. That run of `.ci/run` (empty HOME,
-otherwise idle machine) passed in 63 minutes (3,787 s): 52 minutes in the kerquad spec group,
-8 minutes in its faults check and 156 s in `make flow`. CI runs `make flow` once before the sign-off, so the flow bench only times the
-routed block.
+8b76fc8, 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit dccd0cb
+with an empty HOME, 69 minutes (4,145 s) on a clean clone of commit 0f3e041, which added the model
+bench, with another sign-off holding two cores for five minutes, and 63 minutes (3,787 s) on a
+clean clone of commit bd773b1. The last column is read from the times of the run folders of the
+sign-off in the clean-clone CI run of commit e86a232, eight runs at a time. That run of
+`.ci/run` (empty HOME, otherwise idle 8-core machine) passed in 59 minutes (3,514 s): 49 minutes
+in the kerquad spec group, 347 s in its faults check and 159 s in `make flow`. CI runs
+`make flow` once before the sign-off, so the flow bench only times the routed block. The model,
+logic and flow rows were measured apart: the model bench with `signoff sim signoff/kerquad.toml
+model --corner tt -j 1` (`doc/model.md`), and the logic and flow benches with `signoff sim` at
+commit 0eb9f32 under `/usr/bin/time`.
 
 ## Layout of the tree
 
@@ -218,7 +222,7 @@ routed block.
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted by `make netlists` |
 | `spice/` | the levels above: `core.spice` and `kerquad.spice` |
-| `layout/` | the Magic scripts that draw the core (`make layout`) and extract it with parallel fingers merged (`make extract`) |
+| `layout/` | the Magic scripts that draw the core (`make layout`) and extract it with parallel fingers merged (`make extract`, which puts the extracted capacitors in one fixed order with `scripts/sort_caps.py`) |
 | `scripts/` | generators of bench inputs and pictures, and the datasheet table |
 | `rtl/` | the SAR in SystemVerilog and its co-simulation shell |
 | `flow/` | the SAR's configuration and SDC for the kit's OpenROAD flow (`make flow`) |

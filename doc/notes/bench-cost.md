@@ -123,3 +123,45 @@ The faults check took another 8 minutes, most of it the three startup runs of th
 The clean-clone CI run of commit bd773b1, on an otherwise idle machine, took 63 minutes, 52 of
 them in the spec group. Its 104 runs add up to 21,915 s (cal 16,238 s), and the same whole run at
 ss_cold and 3.6 V was again the last one, alone for its final 5.5 minutes.
+
+## After the wire loads inside the up shifter and on vcm
+
+Commit e86a232 adds 3 fF on five internal nets of each up shifter and 100 fF on vcm (note on the
+not-a-number stop of dac_disable). The same profile script at that commit, five or six runs
+sharing the machine (dac_disable at ss_cold, so at 3.0 V, as before):
+
+| Bench | Corner | Equations | Accepted | Rejected | Newton iterations | MOSFETs | Evaluations | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| cal | tt | 5,512 | 18,821 | 4,878 | 74,938 | 700 | 52.5 M | 358 s |
+| whole | tt | 5,512 | 17,801 | 4,593 | 72,277 | 700 | 50.6 M | 354 s |
+| startup | tt | 4,803 | 14,871 | 11,185 | 75,807 | 584 | 44.3 M | 292 s |
+| dac_disable | ss_cold, 3.0 V | 3,597 | 8,313 | 2,562 | 36,891 | 460 | 17.0 M | 108 s |
+| thd | tt, -40 C | 3,445 | 9,008 | 0 | 20,324 | 436 | 8.9 M | 55 s |
+| stb | tt, -40 C | 3,449 | | | 9,028 | 436 | 3.9 M | 23 s |
+| ls | tt, -40 C | 3,445 | 1,547 | 1 | 7,671 | 436 | 3.3 M | 21 s |
+| noise | tt, -40 C | 3,445 | | | 6,789 | 436 | 3.0 M | 17 s |
+| static | tt, -40 C | 3,445 | | | 2,825 | 436 | 1.2 M | 8 s |
+| bw | tt, -40 C | 3,445 | | | 2,243 | 436 | 1.0 M | 6 s |
+
+The loads add no equations, since a capacitor adds no node. A cal run at tt takes 52.5 million
+evaluations, 2.4 % fewer than at 6468c07 and still 46 % above its budget of 35.9 million. The
+thd line differs from the one above because its deck now runs more periods after settling,
+not because of the loads. The startup line is the same to the iteration, since its bench holds
+only the bias, the shift servo and four followers, with neither an up shifter nor kerquad_blocks.
+
+The clean-clone CI run of commit e86a232 (empty HOME, otherwise idle machine) took 59 minutes
+(3,514 s): 49 minutes in the kerquad spec group, 347 s in its faults check and 159 s in
+`make flow`. The spec group's 104 runs add up to 21,248 s, read from the times of their files as
+above:
+
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| cal | 33 | 15,721 s | 562 s |
+| whole | 4 | 2,064 s | 555 s |
+| startup | 3 | 1,124 s | 428 s |
+| static | 11 | 546 s | 57 s |
+| model | 3 | 380 s | 136 s |
+| every other bench | 50 | 1,413 s | 123 s |
+
+The whole bench at ss_cold and 3.6 V again started last, 42 minutes into the group, and ran alone
+for its final 4 minutes.
