@@ -16,14 +16,16 @@ bd773b1) had passed the same row at 3.611 V.
   alone with the capacitor lines of the extracted core shuffled by fixed seeds: 2 of 27 orders
   stopped, both at 1.71077e-05 s with the same message as the landing run. The unshuffled
   order under three glibc settings (no FMA, no AVX, baseline x86-64) ran through.
-- `set ngdebug` on one stopping order printed "non-convergence, node vcm is nan" at every retry.
-  vcm is the first node of the matrix that a source does not fix.
-- The same order under gdb, with the invalid-operation trap unmasked 15 s and 40 s into the run:
-  the first invalid operation of the whole transient was a logarithm of -4.06 in the PSP 103
-  evaluation of xblocks.xcore.X18 (the OTA's bias cascode XMP5) at 1.71088e-05 s. The Newton
-  iterate it was handed held drain -124 V, gate -84 V, source 72.6 V and an internal body node
-  at 1,823 V, so the iterate was wrong everywhere, not at that device. A DC sweep of that
-  device alone, every terminal from -8 to 8 V at ss, -40 C, gave a number at every point.
+- `set ngdebug` on one stopping order printed "non-convergence, node vcm is nan" ten times, the
+  most it prints, before the stop. vcm is the first node of the matrix that a source does not fix.
+- The same order under gdb, with the invalid-operation trap unmasked 15 s into the run: the
+  first invalid operation came at 17.10 µs, where the run stops. With the trap unmasked 40 s in,
+  it was a logarithm of -4.06 in the PSP 103 evaluation of xblocks.xcore.X18 (the OTA's bias
+  cascode XMP5), in the Newton iterate at 1.71088e-05 s. That iterate held the device's drain
+  and body at -124 V, its gate (vmid) at -84 V, its source at 72.6 V and an internal body node at
+  1,823 V, so it was wrong everywhere, not at that device. A DC sweep of that
+  device alone at ss, -40 C (drain with body, and source, each from -8 to 8 V in 0.1 V steps, at
+  eight gate voltages from -6 to 6 V) gave a number at every point.
 - In the last accepted points before the stop, only the core's up shifter (xup_core) moved
   fast: outb fell from 3.59 to 2.76 V and u2 from 3.59 to 2.97 V in 4 ns, steps of 0.4 to
   0.8 ns, at the start of the seventh enable pulse.
@@ -35,7 +37,7 @@ The stop is numerical, and it is set off where the up shifter's cross-coupled pa
 Its four internal nets (u1, u2, n1, n2) and outb carried only gate and junction capacitance,
 a few fF, since the cell is not drawn and had no wire loads inside it. Within one Newton step
 the linear solve returned an iterate hundreds of volts off, the PSP model took a logarithm of a
-negative number there, and every retry down to 1.25e-20 s found the same not-a-number. Whether
+negative number there, and the retries down to 1.25e-20 s did not recover. Whether
 the solver's stale pivot order or the pair's own near-singular Jacobian gave the wild iterate
 was not separated: the KLU solver (`.option klu`) carried both stopping orders through, and so
 did each circuit change below, which does not tell the two apart. Which order stops is set by the
