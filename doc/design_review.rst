@@ -219,10 +219,9 @@ run that covers it. A run named as still to come has not been made, and its row 
        reset overlaps the trim change. A cal run at tt then costs 54.7 million evaluations
        (78,184 iterations, 700 MOSFETs, ``scripts/profile.py cal`` at commit 4d1f7a5), against the
        35.9 million of the budget. No single node holds the step in the busy cycles (note on the
-       CPU time of the strobe and trim-change cycles). CI on a clean clone took 46 minutes at
-       commit 8b76fc8, 51 minutes at commit dccd0cb, 69 minutes at commit 0f3e041, which adds
-       the model bench and a third planted fault, and 59 minutes at commit e86a232, where a cal
-       run at tt costs 52.5 million evaluations (74,938 iterations).
+       CPU time of the strobe and trim-change cycles). At commit e86a232 a cal run at tt costs
+       52.5 million evaluations (74,938 iterations) and CI on a clean clone took 59 minutes;
+       the README's CPU time section keeps the earlier runs.
      - Note on bench cost; listed on ``signoff/pending`` as ``cpu_time``.
    * - G2
      - static_mismatch met by 0.002 % FS (1.998 % FS at ss_cold sample 7), because the rounded
