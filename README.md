@@ -38,7 +38,8 @@ for the whole of CI on 8 cores), at the corners tt (3.3 V, 27 C), ss_cold (ss, 3
 ff_hot (ff, 3.6 V, 85 C). That commit adds estimated wire loads inside the up shifter and on vcm
 (note on the not-a-number stop of dac_disable). The clean-clone run of commit bd773b1, without
 them, printed the same worst figures to the fourth digit; the largest change of any of the 247
-values was 0.03 %, in offset_cal of one ss_cold sample. Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
+values was 0.03 %, in offset_cal of one ss_cold sample. The clean-clone run of commit 8933e8b,
+which changes only documents, printed the same 247 values to the last digit. Every bench simulates the extracted core (OTA, CMFB and both quads, parallel fingers merged) with the other
 blocks as schematics carrying estimated wire loads, so signoff labels the figures "on the
 schematic". The worst value over the corners, temperatures and mismatch samples that the row asks
 for is given, and the project's own rows follow the locked ones.
@@ -125,8 +126,8 @@ What is not built yet or not met is listed in `signoff/pending`:
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
 - the CPU time of the benches: a cal run at tt takes 52.5 million device evaluations against the
-  35.9 million of its budget, after three recorded cuts, and CI 59 minutes against the 30-minute
-  aim (note on bench cost)
+  35.9 million of its budget, after three recorded cuts, and CI 47 to 59 minutes against the
+  30-minute aim (note on bench cost)
 - the crossing runner, which judges block benches by criteria of its own where signoff should
   (review of the drawn core, G4)
 - the comparator's offset sigma over 30 seeds, 2.43 to 2.78 mV, above the 2.07 mV that the trim
@@ -185,20 +186,20 @@ load. The budgets are the plan's. The note on bench cost has the full profiles, 
 
 | Bench | Rows | Analysis time | Evaluations | Budget | Runs in CI, their summed wall time |
 |---|---|---|---|---|---|
-| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 358 s | 52.5 M | 150 s, 35.9 M | 33, 15,721 s |
-| whole | function_tt, function, rating, rating_cold_high | 354 s | 50.6 M | 90 s | 4, 2,064 s |
-| startup | bias_startup | 292 s | 44.3 M | 30 s | 3, 1,124 s |
-| dac_disable | dac_disable | 108 s (at ss_cold, 3.0 V) | 17.0 M | | 1, 123 s |
-| thd | thd | 55 s (at -40 C) | 8.9 M | 60 s | 3, 312 s |
-| stb | pm_dm, pm_cm | 23 s | 3.9 M | 10 s | 9, 240 s |
-| ls | ls_stability, ls_stability_low_supply | 21 s | 3.3 M | 10 s | 10, 217 s |
-| noise | dr | 17 s | 3.0 M | 10 s | 9, 160 s |
-| static | static_err and its crossing rows | 8 s for the grid | 1.2 M | 20 s | 11, 546 s |
-| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 88 s |
-| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 380 s |
-| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, 1 s |
+| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 358 s | 52.5 M | 150 s, 35.9 M | 33, 11,825 s |
+| whole | function_tt, function, rating, rating_cold_high | 354 s | 50.6 M | 90 s | 4, 1,497 s |
+| startup | bias_startup | 292 s | 44.3 M | 30 s | 3, 956 s |
+| dac_disable | dac_disable | 108 s (at ss_cold, 3.0 V) | 17.0 M | | 1, 114 s |
+| thd | thd | 55 s (at -40 C) | 8.9 M | 60 s | 3, 269 s |
+| stb | pm_dm, pm_cm | 23 s | 3.9 M | 10 s | 9, 181 s |
+| ls | ls_stability, ls_stability_low_supply | 21 s | 3.3 M | 10 s | 10, 186 s |
+| noise | dr | 17 s | 3.0 M | 10 s | 9, 140 s |
+| static | static_err and its crossing rows | 8 s for the grid | 1.2 M | 20 s | 11, 428 s |
+| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 64 s |
+| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 346 s |
+| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, under 1 s |
 | flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | | 1, under 1 s |
-| drift | drift | | | | 5, 272 s |
+| drift | drift | | | | 5, 254 s |
 
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
@@ -207,10 +208,13 @@ the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec gro
 8b76fc8, 51 minutes (3,062 s, 45 in the kerquad spec group) on a clean clone of commit dccd0cb
 with an empty HOME, 69 minutes (4,145 s) on a clean clone of commit 0f3e041, which added the model
 bench, with another sign-off holding two cores for five minutes, and 63 minutes (3,787 s) on a
-clean clone of commit bd773b1. The last column is read from the times of the run folders of the
-sign-off in the clean-clone CI run of commit e86a232, eight runs at a time. That run of
-`.ci/run` (empty HOME, otherwise idle 8-core machine) passed in 59 minutes (3,514 s): 49 minutes
-in the kerquad spec group, 347 s in its faults check and 159 s in `make flow`. CI runs
+clean clone of commit bd773b1, and 59 minutes (3,514 s: 49 minutes in the kerquad spec group,
+347 s in its faults check) on a clean clone of commit e86a232. The last column is read from the
+times of the run folders of the sign-off in the clean-clone CI run of commit 8933e8b, eight runs
+at a time. That run of `.ci/run` (empty HOME, otherwise idle 8-core machine) passed in 47
+minutes (2,849 s): 38 minutes in the kerquad spec group, 396 s in its faults check and 123 s in
+`make flow`. Its circuit and decks are those of e86a232 and it printed the same values, so the
+12 minutes between the two runs are the machine's, not the design's. CI runs
 `make flow` once before the sign-off, so the flow bench only times the routed block. The model,
 logic and flow rows were measured apart: the model bench with `signoff sim signoff/kerquad.toml
 model --corner tt -j 1` (`doc/model.md`), and the logic and flow benches with `signoff sim` at

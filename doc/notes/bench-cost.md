@@ -165,3 +165,12 @@ above:
 
 The whole bench at ss_cold and 3.6 V again started last, 42 minutes into the group, and ran alone
 for its final 4 minutes.
+
+The clean-clone CI run of commit 8933e8b, which changes only documents after e86a232, took 47
+minutes (2,849 s): 38 minutes in the spec group, 396 s in the faults check and 123 s in
+`make flow`, and printed the same 247 values. Its 104 runs add up to 16,260 s (cal 33 runs,
+11,825 s, longest 394 s; whole 1,497 s; startup 956 s; static 428 s; model 346 s; every other
+bench 1,208 s). Every bench ran faster by a similar share (cal 25 %, whole 27 %) with the same
+decks and the same values, so the difference lies in the machine's speed at the time, not in
+the circuit. The whole bench at ss_cold and 3.6 V
+again finished last, alone for its final 3.5 minutes.
