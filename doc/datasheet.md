@@ -15,7 +15,7 @@ with the other blocks as schematics carrying estimated wire loads.
 | vddd | supply | 1.08 to 1.32 V | logic supply |
 | vss | ground | 0 V | ground of both domains |
 | xp, xm | input | vcm ± 125 mV | x, 250 mV differential full scale, gate load only |
-| yp, ym | input | vcm ± 125 mV | y, 250 mV differential full scale, carries the quad current |
+| yp, ym | input | vcm ± 125 mV | y, 250 mV differential full scale, carries the quad current, so the figures hold for a source of 100 Ω per pin, and k falls as the source impedance rises |
 | zp, zm | input | vcm ± 250 mV | gain input, 0.5 V differential for 250 mV out at full scale |
 | vcm | input | 0.8 V | common-mode reference, gate load only |
 | outp, outm | output | vcm ± 125 mV | product, for 10 pF on each |
