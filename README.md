@@ -126,8 +126,8 @@ What is not built yet or not met is listed in `signoff/pending`:
 - DC, AC and noise benches whose controls come through the up shifters, which three attempts
   could not make converge to the right state
 - the CPU time of the benches: a cal run at tt takes 52.5 million device evaluations against the
-  35.9 million of its budget, after three recorded cuts, and CI 47 to 59 minutes against the
-  30-minute aim (note on bench cost)
+  35.9 million of its budget, after three recorded cuts, and CI 47 to 105 minutes, by the host,
+  against the 30-minute aim (note on bench cost)
 - the crossing runner, which judges block benches by criteria of its own where signoff should
   (review of the drawn core, G4)
 - the comparator's offset sigma over 30 seeds, 2.43 to 2.78 mV, above the 2.07 mV that the trim
@@ -214,7 +214,11 @@ times of the run folders of the sign-off in the clean-clone CI run of commit 893
 at a time. That run of `.ci/run` (empty HOME, otherwise idle 8-core machine) passed in 47
 minutes (2,849 s): 38 minutes in the kerquad spec group, 396 s in its faults check and 123 s in
 `make flow`. Its circuit and decks are those of e86a232 and it printed the same values, so the
-12 minutes between the two runs are the machine's, not the design's. CI runs
+12 minutes between the two runs are the machine's, not the design's. The clean-clone run of
+commit 14378de, which changes only the datasheet's port table, passed in 105 minutes (6,305 s:
+88 minutes in the kerquad spec group, 700 s in its faults check and 245 s in `make flow`) on an
+otherwise idle 8-core Intel Xeon host at 2.0 GHz, and its values.csv gives the same datasheet
+table, so that time too is the machine's. CI runs
 `make flow` once before the sign-off, so the flow bench only times the routed block. The model,
 logic and flow rows were measured apart: the model bench with `signoff sim signoff/kerquad.toml
 model --corner tt -j 1` (`doc/model.md`), and the logic and flow benches with `signoff sim` at
