@@ -220,10 +220,8 @@ run that covers it. A run named as still to come has not been made, and its row 
        (78,184 iterations, 700 MOSFETs, ``scripts/profile.py cal`` at commit 4d1f7a5), against the
        35.9 million of the budget. No single node holds the step in the busy cycles (note on the
        CPU time of the strobe and trim-change cycles). At commit e86a232 a cal run at tt costs
-       52.5 million evaluations (74,938 iterations) and CI on a clean clone took 59 minutes, and
-       47 minutes at commit 8933e8b and 105 minutes at commit 14378de on a slower host, with
-       the same circuit;
-       the README's CPU time section keeps the earlier runs.
+       52.5 million evaluations (74,938 iterations); the README's CPU time section keeps the
+       CI times on a clean clone.
      - Note on bench cost; listed on ``signoff/pending`` as ``cpu_time``.
    * - G2
      - static_mismatch met by 0.002 % FS (1.998 % FS at ss_cold sample 7), because the rounded
