@@ -186,20 +186,20 @@ load. The budgets are the plan's. The note on bench cost has the full profiles, 
 
 | Bench | Rows | Analysis time | Evaluations | Budget | Runs in CI, their summed wall time |
 |---|---|---|---|---|---|
-| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 358 s | 52.5 M | 150 s, 35.9 M | 33, 11,825 s |
-| whole | function_tt, function, rating, rating_cold_high | 354 s | 50.6 M | 90 s | 4, 1,497 s |
-| startup | bias_startup | 292 s | 44.3 M | 30 s | 3, 956 s |
-| dac_disable | dac_disable | 108 s (at ss_cold, 3.0 V) | 17.0 M | | 1, 114 s |
-| thd | thd | 55 s (at -40 C) | 8.9 M | 60 s | 3, 269 s |
-| stb | pm_dm, pm_cm | 23 s | 3.9 M | 10 s | 9, 181 s |
-| ls | ls_stability, ls_stability_low_supply | 21 s | 3.3 M | 10 s | 10, 186 s |
-| noise | dr | 17 s | 3.0 M | 10 s | 9, 140 s |
-| static | static_err and its crossing rows | 8 s for the grid | 1.2 M | 20 s | 11, 428 s |
-| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 64 s |
-| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 346 s |
-| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, under 1 s |
-| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | | 1, under 1 s |
-| drift | drift | | | | 5, 254 s |
+| cal | offset_cal, offset_raw, t_cal, power, static_mismatch, search_headroom, xsearch_headroom | 358 s | 52.5 M | 150 s, 35.9 M | 33, 23,911 s |
+| whole | function_tt, function, rating, rating_cold_high | 354 s | 50.6 M | 90 s | 4, 3,189 s |
+| startup | bias_startup | 292 s | 44.3 M | 30 s | 3, 2,457 s |
+| dac_disable | dac_disable | 108 s (at ss_cold, 3.0 V) | 17.0 M | | 1, 275 s |
+| thd | thd | 55 s (at -40 C) | 8.9 M | 60 s | 3, 669 s |
+| stb | pm_dm, pm_cm | 23 s | 3.9 M | 10 s | 9, 449 s |
+| ls | ls_stability, ls_stability_low_supply | 21 s | 3.3 M | 10 s | 10, 521 s |
+| noise | dr | 17 s | 3.0 M | 10 s | 9, 364 s |
+| static | static_err and its crossing rows | 8 s for the grid | 1.2 M | 20 s | 11, 875 s |
+| bw | bw_x, bw_x_low_supply | 6 s | 1.0 M | 5 s | 11, 131 s |
+| model | model_agreement | 28.9 s (117 s of CPU for the call, at commit 2ee771d) | 5.54 M | | 3, 874 s |
+| logic | logic_bench, logic_reset | Icarus, 1.5 s of CPU for the call | | | 1, about 1 s |
+| flow | the five flow rows | OpenSTA on the routed block, 2.0 s of CPU for the call | | | 1, about 1 s |
+| drift | drift | | | | 5, 598 s |
 
 The sign-off makes 33 cal runs (three corners, ten mismatch samples each and the nominal run), so
 the cal bench holds most of its time. The main bench, whole, takes about six minutes at tt. The
@@ -209,16 +209,16 @@ the kerquad spec group), 46 minutes (2,747 s, 41 of them in the kerquad spec gro
 with an empty HOME, 69 minutes (4,145 s) on a clean clone of commit 0f3e041, which added the model
 bench, with another sign-off holding two cores for five minutes, and 63 minutes (3,787 s) on a
 clean clone of commit bd773b1, and 59 minutes (3,514 s: 49 minutes in the kerquad spec group,
-347 s in its faults check) on a clean clone of commit e86a232. The last column is read from the
-times of the run folders of the sign-off in the clean-clone CI run of commit 8933e8b, eight runs
-at a time. That run of `.ci/run` (empty HOME, otherwise idle 8-core machine) passed in 47
-minutes (2,849 s): 38 minutes in the kerquad spec group, 396 s in its faults check and 123 s in
-`make flow`. Its circuit and decks are those of e86a232 and it printed the same values, so the
-12 minutes between the two runs are the machine's, not the design's. The clean-clone run of
-commit 14378de, which changes only the datasheet's port table, passed in 105 minutes (6,305 s:
-88 minutes in the kerquad spec group, 700 s in its faults check and 245 s in `make flow`) on an
-otherwise idle 8-core Intel Xeon host at 2.0 GHz, and its values.csv gives the same datasheet
-table, so that time too is the machine's. CI runs
+347 s in its faults check) on a clean clone of commit e86a232. The clean-clone run of commit 8933e8b (empty HOME,
+otherwise idle 8-core machine), with the circuit and decks of e86a232 and the same values, passed
+in 47 minutes (2,849 s: 38 minutes in the kerquad spec group, 396 s in its faults check and 123 s
+in `make flow`), so the 12 minutes between those two runs are the machine's, not the design's.
+On an otherwise idle 8-core Intel Xeon host at 2.0 GHz, the clean-clone runs of commits 14378de
+and 4380d5c, which change only documents, passed in 105 minutes (6,305 s: 88 minutes in the
+kerquad spec group, 700 s in its faults check, 245 s in `make flow`) and 99 minutes (5,949 s: 82
+minutes, 719 s, 232 s), and the values.csv of each gives the same datasheet table. The last column
+is read from the times of the run folders of the run of 4380d5c, eight runs at a time; in the
+run of 8933e8b the cal runs added up to 11,825 s. CI runs
 `make flow` once before the sign-off, so the flow bench only times the routed block. The model,
 logic and flow rows were measured apart: the model bench with `signoff sim signoff/kerquad.toml
 model --corner tt -j 1` (`doc/model.md`), and the logic and flow benches with `signoff sim` at
